@@ -1,0 +1,99 @@
+from icetap import tech
+from icetap.netlist import Circuit
+from icetap.prims import Canvas, cut_row
+
+END_DIFFUSION = tech.CNT_C + tech.CNT_A + tech.CNT_F      # outer source or drain
+INNER_DIFFUSION = 2 * tech.CNT_F + tech.CNT_A              # between two gates
+GATE_PAD = tech.CNT_A + 2 * tech.CNT_D
+
+
+def nmos(library, w, l=tech.GAT_A, fingers=1):
+    """NMOS with `fingers` gates of width w (nm) each; no body tie."""
+    return _mos(library, "nmos", w, l, fingers)
+
+
+def pmos(library, w, l=tech.GAT_A, fingers=1):
+    """PMOS in its own NWell, which the caller ties with an ntap."""
+    return _mos(library, "pmos", w, l, fingers)
+
+
+def _mos(library, kind, w, l, fingers):
+    w, l = tech.snap(w), tech.snap(l)
+    if w < tech.CNT_A + 2 * tech.CNT_C:
+        raise ValueError(f"{kind}: w = {w} nm leaves no room for a contact")
+    if l < tech.GAT_A:
+        raise ValueError(f"{kind}: l = {l} nm is under the minimum {tech.GAT_A} nm")
+    if fingers < 1:
+        raise ValueError(f"{kind}: fingers must be at least 1")
+    name = f"{kind}_w{w}_l{l}_nf{fingers}"
+    return library.once(name, lambda name: _draw_mos(library, name, kind, w, l, fingers))
+
+
+def _draw_mos(library, name, kind, w, l, fingers):
+    canvas = Canvas(library, name)
+    pitch = l + INNER_DIFFUSION
+    gates = [END_DIFFUSION + k * pitch for k in range(fingers)]
+    columns = [tech.CNT_C + tech.CNT_A // 2] + [g + l + tech.CNT_F + tech.CNT_A // 2 for g in gates]
+    width = columns[-1] + tech.CNT_A // 2 + tech.CNT_C
+    canvas.box("Activ", 0, 0, width, w)
+
+    # SOURCE AND DRAIN COLUMNS
+    stripes = []
+    for x in columns:
+        cuts = cut_row(canvas, "Cont", x - tech.CNT_A // 2, tech.CNT_C,
+                       x + tech.CNT_A // 2, w - tech.CNT_C, tech.CNT_B)
+        bottom, top = cuts.bottom - tech.M1_C1, cuts.top + tech.M1_C1
+        shortfall = tech.M1_D // tech.M1_A - (top - bottom)
+        if shortfall > 0:
+            grow = tech.snap(shortfall / 2 + tech.GRID)
+            bottom, top = bottom - grow, top + grow
+        stripes.append(canvas.box("Metal1", x - tech.M1_A // 2, bottom, x + tech.M1_A // 2, top))
+
+    # GATES AND THEIR CONTACT BAR
+    pad_bottom = max(s.top for s in stripes) + tech.M1_B
+    contact_bottom = pad_bottom + (GATE_PAD - tech.CNT_A) // 2
+    bar_bottom = contact_bottom - tech.CNT_D
+    centres = [g + l // 2 for g in gates]
+    for g in gates:
+        canvas.box("GatPoly", g, -tech.GAT_C, g + l, bar_bottom)
+    left, right = centres[0] - GATE_PAD // 2, centres[-1] + GATE_PAD // 2
+    canvas.box("GatPoly", left, bar_bottom, right, bar_bottom + GATE_PAD)
+    for x in centres:
+        canvas.box("Cont", x - tech.CNT_A // 2, contact_bottom, x + tech.CNT_A // 2,
+                   contact_bottom + tech.CNT_A)
+    gate = canvas.box("Metal1", left, pad_bottom, right, pad_bottom + GATE_PAD)
+
+    # STRAPS
+    sources, drains = stripes[0::2], stripes[1::2]
+    if fingers == 1:
+        source, drain = sources[0], drains[0]
+        drain_metal = "Metal1"
+    else:
+        strap_top = min(s.bottom for s in stripes) - tech.M1_B
+        source = canvas.box("Metal1", sources[0].left, strap_top - tech.M1_A,
+                            sources[-1].right, strap_top)
+        for s in sources:
+            canvas.box("Metal1", s.left, strap_top - tech.M1_A, s.right, s.bottom)
+        via_y = (drains[0].bottom + drains[0].top) // 2
+        half = tech.VIA_A // 2
+        for d in drains:
+            x = d.center().x
+            canvas.box("Metal1", x - half - tech.VIA_C, via_y - half - tech.VIA_C1,
+                       x + half + tech.VIA_C, via_y + half + tech.VIA_C1)
+            canvas.box("Via1", x - half, via_y - half, x + half, via_y + half)
+        drain = canvas.box("Metal2", drains[0].center().x - half - tech.VIA_C1, via_y - tech.MX_A // 2,
+                           drains[-1].center().x + half + tech.VIA_C1, via_y + tech.MX_A // 2)
+        drain_metal = "Metal2"
+
+    # IMPLANT AND WELL
+    if kind == "pmos":
+        canvas.box("pSD", -tech.PSD_C, -tech.PSD_I, width + tech.PSD_C, w + tech.PSD_I)
+        canvas.box("NWell", -tech.NW_C, -tech.NW_C, width + tech.NW_C, w + tech.NW_C)
+
+    canvas.pin("D", drain_metal, drain)
+    canvas.pin("G", "Metal1", gate)
+    canvas.pin("S", "Metal1", source)
+    circuit = Circuit(name, ["D", "G", "S", "B"])
+    model = tech.NMOS if kind == "nmos" else tech.PMOS
+    circuit.add(model, "M", ["D", "G", "S", "B"], w=fingers * w * 1e-9, l=l * 1e-9, ng=fingers)
+    return canvas.prim(circuit)
