@@ -1,0 +1,104 @@
+import argparse
+import re
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+from icetap import gds, layout_rules
+from icetap.netlist import to_spice
+from icetap.prims import Library
+
+PREFIXES = {"f": 1e-15, "p": 1e-12}
+
+
+def parse_capacitance(text):
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+)\s*([fp])F?\s*", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"capacitance {text!r} is not a number with f or p, e.g. 100f")
+    return float(match.group(1)) * PREFIXES[match.group(2)]
+
+
+def build_cell(capacitance, out):
+    from icetap.sca.cell import sca_cell
+    library = Library()
+    cell = sca_cell(library, capacitance)
+    return library, {cell.name: cell}
+
+
+BLOCKS = {"cell": build_cell}
+
+
+def build(args):
+    # Everything is drawn in memory and written to a scratch folder first, so a failed
+    # build leaves the last good one in place.
+    try:
+        library, tops = BLOCKS[args.block](args.cap, args.out)
+    except ValueError as error:
+        sys.exit(f"icetap build: {error}")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    scratch = Path(tempfile.mkdtemp(prefix=".build-", dir=out.parent))
+    try:
+        gds.write_cells(library.layout, scratch / "cells")
+        for name, prim in tops.items():
+            (scratch / f"{name}.spice").write_text(
+                f"* {name}, written by icetap build from icetap/sca\n" + to_spice(prim.circuit))
+        if out.exists():
+            shutil.rmtree(out)
+        scratch.rename(out)
+    finally:
+        if scratch.exists():
+            shutil.rmtree(scratch)
+    for name in tops:
+        print(f"{name}: {out / 'cells'} and {out / (name + '.spice')}")
+
+
+def merge(args):
+    files = sorted(Path(args.cells).glob("*.gds"))
+    if not files:
+        sys.exit(f"icetap merge: no GDS files in {args.cells}")
+    try:
+        gds.merge(files, args.top, args.out)
+    except ValueError as error:
+        sys.exit(f"icetap {error}")
+    print(f"{args.top}: {args.out} from {len(files)} cell files")
+
+
+def check(args):
+    if not args.layout_only:
+        sys.exit("icetap check: only --layout-only is built so far (see signoff/pending)")
+    failures = layout_rules.check_folder(args.build)
+    for line in failures:
+        print(line)
+    print(f"icetap check --layout-only {args.build}: {'FAIL' if failures else 'PASS'}")
+    sys.exit(1 if failures else 0)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="icetap")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    p = commands.add_parser("build", help="draw a block: one GDS per cell and its netlist")
+    p.add_argument("block", choices=sorted(BLOCKS))
+    p.add_argument("--cap", type=parse_capacitance, default=100e-15, help="storage capacitance, e.g. 100f")
+    p.add_argument("--out", required=True)
+    p.set_defaults(run=build)
+
+    p = commands.add_parser("merge", help="merge per-cell GDS files under one top cell")
+    p.add_argument("cells")
+    p.add_argument("top")
+    p.add_argument("out")
+    p.set_defaults(run=merge)
+
+    p = commands.add_parser("check", help="own layout rules of a build folder")
+    p.add_argument("build")
+    p.add_argument("--layout-only", action="store_true")
+    p.set_defaults(run=check)
+
+    args = parser.parse_args(argv)
+    args.run(args)
+
+
+if __name__ == "__main__":
+    main()
