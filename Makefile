@@ -8,7 +8,9 @@ SOURCES = $(wildcard icetap/*.py icetap/*/*.py)
 all: cell signoff
 
 # LAYOUTS AND NETLISTS
-cell: build/cell/sca_cell.gds
+PRIMS = test_nmos_nf3 test_pmos_nf2 test_ring test_cmim_20f
+
+cell: build/cell/sca_cell.gds $(PRIMS:%=build/prims/%.gds)
 
 build/cell/sca_cell.spice: $(SOURCES)
 	$(ICETAP) build cell --cap $(CAP) --out build/cell
@@ -16,6 +18,12 @@ build/cell/sca_cell.spice: $(SOURCES)
 build/cell/sca_cell.gds: build/cell/sca_cell.spice
 	$(ICETAP) merge build/cell/cells sca_cell $@
 	$(ICETAP) check build/cell --layout-only
+
+build/prims/test_nmos_nf3.spice: $(SOURCES)
+	$(ICETAP) build prims --out build/prims
+
+build/prims/%.gds: build/prims/test_nmos_nf3.spice
+	$(ICETAP) merge build/prims/cells $* $@
 
 # SIGN-OFF
 signoff: cell

@@ -26,7 +26,14 @@ def build_cell(capacitance, out):
     return library, {cell.name: cell}
 
 
-BLOCKS = {"cell": build_cell}
+def build_prims(capacitance, out):
+    from icetap.prims.testcells import TEST_CELLS
+    library = Library()
+    tops = [draw(library) for draw in TEST_CELLS]
+    return library, {prim.name: prim for prim in tops}
+
+
+BLOCKS = {"cell": build_cell, "prims": build_prims}
 
 
 def build(args):
@@ -43,7 +50,7 @@ def build(args):
         gds.write_cells(library.layout, scratch / "cells")
         for name, prim in tops.items():
             (scratch / f"{name}.spice").write_text(
-                f"* {name}, written by icetap build from icetap/sca\n" + to_spice(prim.circuit))
+                f"* {name}, written by icetap build\n" + to_spice(prim.circuit))
         if out.exists():
             shutil.rmtree(out)
         scratch.rename(out)

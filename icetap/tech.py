@@ -69,6 +69,7 @@ PSD_C = 180       # pSD enclosure of P+Activ in NWell
 PSD_D = 180       # pSD space to unrelated N+Activ in PWell
 PSD_I = 300       # pSD enclosure of PFET gate
 PSD_J = 300       # pSD space to NFET gate
+PSD_K = 250000    # pSD area, nm^2
 NW_A = 620        # NWell width
 NW_C = 310        # NWell enclosure of P+Activ
 NW_D = 310        # NWell space to external N+Activ

@@ -65,15 +65,14 @@ def _draw_mos(library, name, kind, w, l, fingers):
 
     # STRAPS
     sources, drains = stripes[0::2], stripes[1::2]
-    if fingers == 1:
-        source, drain = sources[0], drains[0]
-        drain_metal = "Metal1"
-    else:
+    source, drain, drain_metal = sources[0], drains[0], "Metal1"
+    if len(sources) > 1:
         strap_top = min(s.bottom for s in stripes) - tech.M1_B
         source = canvas.box("Metal1", sources[0].left, strap_top - tech.M1_A,
                             sources[-1].right, strap_top)
         for s in sources:
             canvas.box("Metal1", s.left, strap_top - tech.M1_A, s.right, s.bottom)
+    if len(drains) > 1:
         via_y = (drains[0].bottom + drains[0].top) // 2
         half = tech.VIA_A // 2
         for d in drains:

@@ -37,8 +37,10 @@ def _tie(library, kind, width, height):
 def _dope(canvas, kind, boxes):
     if kind == "ptap":
         for b in boxes:
-            canvas.box("pSD", b.left - tech.PSD_C1, b.bottom - tech.PSD_C1,
-                       b.right + tech.PSD_C1, b.top + tech.PSD_C1)
+            grow = tech.PSD_C1
+            while (b.width() + 2 * grow) * (b.height() + 2 * grow) < tech.PSD_K:
+                grow += tech.GRID
+            canvas.box("pSD", b.left - grow, b.bottom - grow, b.right + grow, b.top + grow)
     else:
         for b in boxes:
             canvas.box("NWell", b.left - tech.NW_E, b.bottom - tech.NW_E,
