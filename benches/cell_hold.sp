@@ -10,7 +10,7 @@ vmid inb_mid 0 pwl(0 {(vin_lo + vin_hi) / 2} {t_clamp} {(vin_lo + vin_hi) / 2} {
 vhi inb_hi 0 pwl(0 {vin_hi} {t_clamp} {vin_hi} {t_clamp + 1n} {vb})
 vvc vc 0 {vc}
 vrdb rdb 0 {vr}
-vw w 0 pwl(0 {vc + vdd} {t_open} {vc + vdd} {t_open + 100p} 0)
+vw w 0 pwl(0 {vc + vh} {t_open} {vc + vh} {t_open + 100p} 0)
 vr r 0 0
 vss vss 0 0
 

@@ -1,13 +1,13 @@
 memory cell tracking bandwidth
 * Three cells track INB at vin_lo, mid-range and vin_hi from ideal sources, write gates held
-* at the boost level. The figure is the -3 dB point of the voltage across Ci, the worst of the three.
+* at the boost level VC + VH. The figure is the -3 dB point of the voltage across Ci, the worst of the three.
 
 vlo inb_lo 0 dc {vin_lo} ac 1
 vmid inb_mid 0 dc {(vin_lo + vin_hi) / 2} ac 1
 vhi inb_hi 0 dc {vin_hi} ac 1
 vvc vc 0 {vc}
 vrdb rdb 0 {vr}
-vw w 0 {vc + vdd}
+vw w 0 {vc + vh}
 vr r 0 0
 vss vss 0 0
 

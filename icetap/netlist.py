@@ -25,9 +25,13 @@ class Circuit:
         if len(set(self.ports)) != len(self.ports):
             raise ValueError(f"{name}: repeated port in {self.ports}")
 
+    def _claim(self, name):
+        # Devices and instances share the X prefix in SPICE, so they share one name space.
+        if any(item.name == name for item in self.devices + self.instances):
+            raise ValueError(f"{self.name}: the name {name} is taken")
+
     def add(self, model, name, nets, **params):
-        if any(d.name == name for d in self.devices):
-            raise ValueError(f"{self.name}: device {name} exists")
+        self._claim(name)
         self.devices.append(Device(name, model, list(nets), params))
         return self.devices[-1]
 
@@ -39,6 +43,7 @@ class Circuit:
         extra = [p for p in connections if p not in circuit.ports]
         if extra:
             raise ValueError(f"{self.name}.{name}: {circuit.name} has no ports {extra}")
+        self._claim(name)
         self.instances.append(Instance(name, circuit, [connections[p] for p in circuit.ports]))
         return self.instances[-1]
 
@@ -49,6 +54,9 @@ class Circuit:
         missing = [p for p in circuit.ports if p not in connections]
         if missing and circuit.devices:
             raise ValueError(f"{self.name}.{name}: unconnected ports {missing}")
+        extra = [p for p in connections if p not in circuit.ports]
+        if extra:
+            raise ValueError(f"{self.name}.{name}: {circuit.name} has no ports {extra}")
         for device in circuit.devices:
             nets = [connections[n] if n in circuit.ports else f"{name}_{n}" for n in device.nets]
             label = name if len(circuit.devices) == 1 else f"{name}_{device.name}"

@@ -23,8 +23,8 @@ def mim_side(capacitance):
         raise ValueError(f"cmim_unit: {capacitance * 1e15:.3g} fF is under the smallest MIM unit "
                          f"({mim_capacitance(SMALLEST_SIDE) * 1e15:.3g} fF)")
     if side * side > tech.MIM_G:
-        raise ValueError(f"cmim_unit: {capacitance * 1e15:.3g} fF is over the largest MIM device "
-                         f"({mim_capacitance(int(math.sqrt(tech.MIM_G))) * 1e15:.4g} fF)")
+        raise ValueError(f"cmim_unit: {capacitance * 1e12:.4g} pF is over the largest MIM device "
+                         f"({mim_capacitance(int(math.sqrt(tech.MIM_G))) * 1e12:.4g} pF)")
     return side
 
 

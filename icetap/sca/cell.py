@@ -11,8 +11,8 @@ from icetap.prims.via import PAD, via_stack
 PORTS = ["INB", "X", "VC", "RDB", "W", "R", "VSS"]
 
 # Sizes from the voltage-plan study
-WRITE_W = 1500
-READ_W = 1500
+WRITE_W = 1000
+READ_W = 1000
 SWITCH_L = 130
 
 

@@ -1,0 +1,104 @@
+import klayout.db as db
+import pytest
+
+from icetap import gds, tech
+from icetap.layout_rules import CELL_FILE_LIMIT
+from icetap.prims import Library
+from icetap.prims.cmim import cmim_unit, mim_capacitance
+from icetap.prims.mos import nmos
+from icetap.prims.tie import guard_ring
+from icetap.sca.cell import sca_cell
+
+
+def region(library, cell, layer):
+    return db.Region(cell.begin_shapes_rec(library.layer(layer))).merged()
+
+
+# CONTACT ARRAYS
+def test_guard_ring_contacts_are_arrays(tmp_path):
+    library = Library()
+    ring = guard_ring(library, db.Box(0, 0, 200000, 100000))
+    cut = library.layout.cell("cut_cont")
+
+    assert ring.cell.shapes(library.layer("Cont")).is_empty()
+    arrays = list(ring.cell.each_inst())
+    assert arrays and all(a.cell_index == cut.cell_index() and a.size() > 1 for a in arrays)
+    assert region(library, ring.cell, "Cont").count() > 1000
+
+    files = gds.write_cells(library.layout, tmp_path)
+    assert max(path.stat().st_size for path in files) < 2048
+
+
+# NMOS
+# Contacts per column at 160 nm size, 180 nm space and 70 nm Activ enclosure.
+@pytest.mark.parametrize("w, per_column", [(300, 1), (1500, 4), (1655, 4), (1660, 5), (3000, 8)])
+def test_nmos_contact_count(w, per_column):
+    library = Library()
+    cell = nmos(library, w).cell
+    contacts = region(library, cell, "Cont")
+    diffusion = region(library, cell, "Activ")
+
+    assert contacts.count() == 2 * per_column + 1           # plus the gate contact
+    assert (contacts & diffusion).count() == 2 * per_column
+
+
+@pytest.mark.parametrize("w", [150, 290])
+def test_nmos_too_narrow_for_a_contact(w):
+    with pytest.raises(ValueError):
+        nmos(Library(), w)
+
+
+# MIM CAPACITOR
+def test_cmim_100f_side():
+    library = Library()
+    cell = cmim_unit(library, 100e-15).cell
+    mim = region(library, cell, "MIM")
+
+    assert mim.count() == 1
+    assert (mim.bbox().width(), mim.bbox().height()) == (8110, 8110)
+    assert mim_capacitance(8110) == pytest.approx(100e-15, rel=0.005)
+
+
+@pytest.mark.parametrize("capacitance", [1e-15, 10e-12])
+def test_cmim_out_of_range(capacitance):
+    with pytest.raises(ValueError):
+        cmim_unit(Library(), capacitance)
+
+
+def test_guard_ring_kind():
+    with pytest.raises(ValueError):
+        guard_ring(Library(), db.Box(0, 0, 10000, 10000), kind="nwell")
+
+
+# MEMORY CELL
+PINS = {
+    "INB": (67, 2),
+    "X": (126, 2),
+    "VC": (10, 2),
+    "RDB": (10, 2),
+    "W": (8, 2),
+    "R": (8, 2),
+    "VSS": (8, 2),
+}
+
+
+def test_sca_cell_files_and_pins(tmp_path):
+    library = Library()
+    sca_cell(library)
+    files = gds.write_cells(library.layout, tmp_path / "cells")
+    assert all(path.stat().st_size < CELL_FILE_LIMIT for path in files)
+
+    merged = gds.merge(files, "sca_cell", tmp_path / "sca_cell.gds")
+    layout = db.Layout()
+    layout.read(str(merged))
+    top = layout.cell("sca_cell")
+    labels = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text.string] = (info.layer, info.datatype)
+                metal = db.Region(top.begin_shapes_rec(layout.layer(info.layer, 0)))
+                spot = db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
+                assert not metal.interacting(db.Region(spot)).is_empty(), shape.text.string
+    assert labels == PINS

@@ -1,0 +1,156 @@
+# Voltage plan of the sampling channel
+
+## Design
+
+| item | value |
+|---|---|
+| VC, write reference | 0.70 V |
+| VB, bus clamp in hold and read | 0.50 V |
+| VR, amplifier reference (testbench) | 0.58 V |
+| VH, boost amplitude | 1.20 V, fixed, not derived from VDD |
+| write line high | VC + VH = 1.90 V, rising edge at least 1 ns (0 to 1.9 V) |
+| read line high | VR + VH = 1.78 V, two steps: VDD first, boost 0.7 ns later |
+| write switch Mw | sg13_lv_nmos, W/L = 1.0/0.13 µm |
+| read switch Mr | sg13_lv_nmos, W/L = 1.0/0.13 µm |
+| Ci, Cf | 100 fF each, one cap_cmim unit of 8.1 x 8.1 µm |
+
+Written nodes hold VC + VB - Vin = 0.3 to 0.9 V, and during a pass they swing between VC - 0.6 V = 0.1 V and VC + 0.6 V = 1.3 V. The top of that swing is the reason VC stays at 0.70 V. Above 0.72 V a node written at vin_lo would put more than 1.32 V from its drain to the grounded gate of its own write switch.
+
+The boost departs from the plan's VC + VDD. At the fast corners VDD is 1.32 V, so a VC + VDD gate sits exactly at the 1.32 V gate-to-source limit with the node at VC and goes over it whenever the node moves below VC. We boost by a fixed 1.20 V instead. The boost capacitors must then be charged from a 1.20 V reference that does not follow VDD (one more reference pin, or an on-chip regulated precharge). In return the gate keeps 0.12 V of margin at every corner and is 0.12 V stronger than VC + VDD at the slow corners, so the write switch is 20 % narrower for the same pole.
+
+Ci/Cf = 1 puts AOUT at 0.22 to 0.85 V for the full input range, which is inside 0.15 to 0.93 V at VDD = 1.08 V with 70 to 80 mV to spare. The effective gain is about 1.04 from the storage-node parasitics, and the read switch's charge injection shifts every level by 20 to 30 mV downwards, which VR = 0.58 V re-centres. Ci and Cf are the same MIM unit, so the ratio does not move with the cap corner.
+
+All figures below are schematic-level runs of the single switch (`nsw`) and of the memory cell (`memcell`) in `study/cells.spice`, on the kit's models with no extraction. The storage node carries an extra 2 fF for plate and wiring capacitance. Every command runs from the project root and covers the five corners unless a corner is named.
+
+## On-resistance
+
+`signoff sim signoff/voltage_plan.toml ron --schematic` (deck `study/ron.sp`). Ron·W in kΩ·µm, L = 0.13 µm, body at 0, 10 mV across the channel.
+
+| corner | VC + VDD, W = 1 | W = 2 | W = 4 | W = 2, channel at VC - 0.6 | W = 2, channel at VC + 0.6 | VC + 1.2, W = 2 | read, VR + 1.2, W = 2 |
+|---|---|---|---|---|---|---|---|
+| typ | 0.83 | 0.78 | 0.73 | 0.45 | 23 | 0.78 | 0.76 |
+| slow_cold | 1.12 | 1.01 | 0.93 | 0.41 | 18900 | 0.77 | 0.75 |
+| slow_hot | 1.22 | 1.12 | 1.04 | 0.53 | 596 | 0.90 | 0.88 |
+| fast_cold | 0.63 | 0.60 | 0.57 | 0.41 | 4.2 | 0.69 | 0.67 |
+| fast_hot | 0.77 | 0.73 | 0.70 | 0.53 | 3.3 | 0.82 | 0.81 |
+
+The worst corner for a boosted switch is slow_hot, not slow_cold, because mobility dominates at this drive. Narrow devices are worse per µm (1.22 against 1.04 kΩ·µm from W = 1 to 4 µm). The top of the pass excursion (channel at 1.3 V with the gate at VC + VDD) is effectively off. It is never needed, because a conducting write switch holds its node at VC.
+
+## Cell bandwidth
+
+`signoff sim signoff/voltage_plan.toml cellbw --schematic --at ww=1u,1.2u` (deck `study/cellbw.sp`). AC from an ideal source on INB biased at 0.3, 0.6 and 0.9 V, write gate ideal, -3 dB point of the voltage across Ci, worst bias. The INB bias does not move the figure (spread 0 %), because Ci blocks it from the storage node.
+
+| corner | W = 1.0, VC + 1.2 | W = 1.2, VC + 1.2 | W = 1.0, VC + VDD | W = 1.2, VC + VDD |
+|---|---|---|---|---|
+| typ | 1.85 GHz | 2.25 GHz | 1.85 GHz | 2.25 GHz |
+| slow_cold | 1.66 GHz | 2.04 GHz | 1.26 GHz | 1.55 GHz |
+| slow_hot | 1.44 GHz | 1.76 GHz | 1.15 GHz | 1.41 GHz |
+| fast_cold | 2.30 GHz | 2.80 GHz | 2.68 GHz | 3.25 GHz |
+| fast_hot | 1.95 GHz | 2.37 GHz | 2.21 GHz | 2.68 GHz |
+
+At slow_hot `--corner slow_hot --at ww=0.8u,1u,1.2u,1.5u` gives 1.12, 1.44, 1.76 and 2.25 GHz with the fixed boost. W = 1.0 µm gives 1.44 GHz at the worst corner, which is inside the plan's 1.2 to 1.5 GHz sizing band. The channel bandwidth row (input switch, INB and the k cells of the window) was not simulated here.
+
+## Leakage and droop
+
+`signoff sim signoff/voltage_plan.toml leak --schematic --corner fast_hot` and `--corner slow_hot` (deck `study/leak.sp`). Current leaving a node held at the given level, in pA per µm of a 1 µm switch with its gate at 0 (write switch to VC, read switch to VR). Negative current charges the node.
+
+| node | write, fast_hot | read, fast_hot | write, slow_hot | read, slow_hot |
+|---|---|---|---|---|
+| 0.10 V | -78 | -68 | -1.03 | -0.89 |
+| 0.20 V | -4.9 | -4.1 | -0.032 | -0.025 |
+| 0.30 V | -0.17 | -0.11 | 0.024 | 0.025 |
+| 0.60 V | 0.69 | 0.69 | 0.073 | 0.073 |
+| 0.90 V | 2.41 | 2.41 | 0.20 | 0.20 |
+| 1.30 V | 9.6 | | 0.76 | |
+
+Below VC the leakage is subthreshold conduction through the switch. Above about 0.4 V it is junction and gate-induced drain leakage of the node's own drains, which is why both switches leak the same there. A 4 µm device leaks about 1.4 times more per µm in subthreshold than a 1 µm one and the same per µm above 0.4 V.
+
+The top of the hold window sets the droop. At fast_hot the MIM unit is at its bcs value, so the node carries about 94 fF, and the droop over t_hold is about 0.51 mV per µm of summed switch width at 0.9 V:
+
+| summed width on the node | 2 µm | 3 µm | 4 µm | 6 µm |
+|---|---|---|---|---|
+| droop at fast_hot, 0.9 V | 1.0 mV | 1.5 mV | 2.1 mV | 3.1 mV |
+
+The transient check is `signoff sim signoff/voltage_plan.toml droop --schematic` (deck `study/droop.sp`), with W = 1 + 1 µm, INB at VB, both gates at 0 and a 1 ns step:
+
+| corner | 0.3 V | 0.6 V | 0.9 V |
+|---|---|---|---|
+| typ | 0.005 mV | 0.035 mV | 0.14 mV |
+| slow_cold | 0.000 mV | 0.004 mV | 0.015 mV |
+| slow_hot | 0.009 mV | 0.026 mV | 0.070 mV |
+| fast_cold | 0.014 mV | 0.080 mV | 0.30 mV |
+| fast_hot | -0.060 mV | 0.29 mV | 1.03 mV |
+
+The droop row (at most 2 mV) is met at every corner with 0.97 mV to spare on the schematic.
+
+## Write-pass excursion
+
+`signoff sim signoff/voltage_plan.toml pass --schematic` (deck `study/pass.sp`). A cell written at vin_hi waits at VC - 0.6 V = 0.1 V with the input at vin_lo, against a cell that waits at VC. We assume 100 ns for the rest of a pass (63 intervals at up to 1.5 ns), which is longer than any interval the chain is asked for.
+
+| corner | node at 0.1 V | node at VC | difference |
+|---|---|---|---|
+| typ | -1.2 µV | 0.3 µV | -1.5 µV |
+| slow_hot | -1.7 µV | 0.2 µV | -1.9 µV |
+| fast_cold | -0.1 µV | 0.6 µV | -0.7 µV |
+| fast_hot | -155 µV | 2.3 µV | -157 µV |
+
+The node at 0.1 V gains charge (145 pA through 2 µm of switch at fast_hot). After the pass both cells hold at 0.3 V and droop alike, so the pattern_disturb figure is about 0.15 mV referred to the input against the specification's 2 mV. The subthreshold leakage grows by a factor of 4 for every 50 mV lower node, which is why VC must not fall below 0.7 V.
+
+## Read settling
+
+`signoff sim signoff/voltage_plan.toml settle --schematic --at tstep=700p` (deck `study/settle.sp`). Charge transfer from Ci into Cf through a 1 µm read switch, ideal amplifier (VCVS, gain 1e4, + input at VR), INB at VB, nodes at 0.3, 0.6 and 0.9 V. Times run from the start of the read line's edge (100 ps per step). Settling is taken from the 0.3 V and 0.9 V cells, because the 0.6 V cell moves only 20 mV. The deck tightens reltol to 1e-6, since 0.01 % lies below ngspice's default.
+
+| corner | 0.1 % | 0.01 % | AOUT range | largest gate to node |
+|---|---|---|---|---|
+| typ | 1.35 ns | 1.55 ns | 0.222 to 0.844 V | 1.23 V |
+| slow_cold | 1.47 ns | 1.68 ns | 0.226 to 0.847 V | 1.31 V |
+| slow_hot | 1.57 ns | 1.82 ns | 0.226 to 0.847 V | 1.30 V |
+| fast_cold | 1.14 ns | 1.31 ns | 0.216 to 0.841 V | 1.20 V |
+| fast_hot | 1.16 ns | 1.39 ns | 0.216 to 0.842 V | 1.20 V |
+
+The charge settles to 0.01 % within 1.9 ns of the read edge at every corner, so a read cycle of 2.5 ns (reset release, edge, settling, sample) is enough for the mismatch testbench. The single-step VR + VDD cells that the same deck prints settle faster (0.01 % in 1.31 ns at slow_cold), but their gate reaches 1.49 V above a node at 0.3 V at the fast corners.
+
+## Device stress
+
+`signoff sim signoff/voltage_plan.toml stress --schematic` with `--at trise=300p,600p,1n`, `--at tstep=500p,800p` and `--at tedge=200p,500p,1n` (deck `study/stress.sp`). The write line rises onto a node left at VC - 0.6 V, then the cell tracks a full-scale rise and fall of INB with a linear edge of tedge. The figure is the largest gate-to-node voltage of the write switch.
+
+| write line | condition | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| VC + VDD | static, node at VC | 1.20 | 1.08 | 1.08 | 1.32 | 1.32 |
+| VC + VDD | turn-on, 1 ns edge | 1.23 | 1.18 | 1.18 | 1.33 | 1.33 |
+| VC + VDD | tracking, 1 ns input edge | 1.25 | 1.15 | 1.16 | 1.35 | 1.36 |
+| VC + 1.2 | turn-on, 100 ps edge | 1.61 | 1.64 | 1.66 | 1.57 | 1.59 |
+| VC + 1.2 | turn-on, 600 ps edge | 1.29 | 1.33 | 1.34 | 1.26 | 1.27 |
+| VC + 1.2 | turn-on, 1 ns edge | 1.23 | 1.26 | 1.26 | 1.22 | 1.22 |
+| VC + 1.2 | turn-on, two steps 0.5 ns apart | 1.32 | 1.43 | 1.42 | 1.24 | 1.24 |
+| VC + 1.2 | tracking, 200 ps input edge | 1.41 | 1.43 | 1.46 | 1.38 | 1.40 |
+| VC + 1.2 | tracking, 500 ps input edge | 1.29 | 1.30 | 1.32 | 1.28 | 1.29 |
+| VC + 1.2 | tracking, 1 ns input edge | 1.25 | 1.25 | 1.26 | 1.24 | 1.25 |
+
+With VC + VDD the rule fails at both fast corners for any edge we tried. With VC + 1.2 V it holds at every corner if the write line rises over at least 1 ns and the full-scale input slope at INB stays below about 0.6 V/ns. Two consequences follow:
+- The write window must cover the 1 ns rise and the settling, about 1.8 ns at slow_hot, so k must be at least 4 at 0.5 ns intervals. The falling (sampling) edge is not affected.
+- Steeper inputs (a full-scale step faster than 1 ns at INB) put up to 1.46 V across the oxide of the tracking cells. The pattern_disturb testbench must therefore step its input with an edge of at least 1 ns, and the datasheet must state the slope limit.
+
+The two-step drive does not help the write switch at the slow corners, because a VDD gate lifts a node at 0.1 V only to about 0.45 V. For the read switch it does, since RDB pulls the node to VR within the first step. The remaining classes are far from their limits: drain to source is at most 0.6 V (write) and 0.72 V (read), diffusion to body at most 1.3 V, and both gates are at 0 whenever their channels are off.
+
+## Targets for the memory cell
+
+| row | figure | target | schematic |
+|---|---|---|---|
+| tracking bandwidth | -3 dB of the voltage across Ci, ideal source on INB at 0.3, 0.6 and 0.9 V, write gate at VC + VH from an ideal source, worst over corners and bias | at least 1.3 GHz | 1.44 GHz at slow_hot |
+| droop | change over t_hold of the voltage across Ci, INB at VB, both gates at 0, nodes at 0.3, 0.6 and 0.9 V, at 85 °C, worst | at most 1.5 mV | 1.03 mV at fast_hot |
+
+The channel's bandwidth is roughly the cell pole in cascade with the pole of the 50 Ω source, the input switch and INB. With a 1.3 GHz cell, that second pole must be at least 1.25 GHz for the channel to reach 0.9 GHz, which keeps 12 % over the specification's 800 MHz. The 0.14 GHz between the schematic and the target is left for the extracted storage-node capacitance and the wiring resistance of the cell.
+
+The channel droop is the cell droop plus what the channel adds on the storage node (extracted diffusion, coupling from the chain and the clamp). A cell target of 1.5 mV leaves 0.5 mV of the specification's 2 mV for that, and it caps the summed switch width on a node at about 3 µm.
+
+## Sizing equations
+
+`icetap/sizing.py` holds the threshold with body effect, the triode on-resistance, the cell pole and kT/C in sympy. The oxide capacitance and the body factor come from toxo and nsubo of the PSP card. The PSP card has no threshold voltage or effective mobility, so both are fitted to the gate-drive sweep of `study/ron.sp` at typ (0.514 V and 0.0166 m²/Vs). `tests/test_sizing.py` compares the predicted cell pole at typ (W = 1 µm, 104 fF) with `signoff sim signoff/voltage_plan.toml cellbw --schematic --corner typ`. The prediction is 1.95 GHz against 1.85 GHz simulated, within the test's 25 % tolerance, and the doubled prediction fails it. kT/C for 100 fF at 85 °C is 222 µV.
+
+## Not covered
+
+- The channel bandwidth row needs the input switch and INB, which do not exist yet.
+- Everything here is schematic-level. The extracted cell will add capacitance on the storage node (lower bandwidth, slightly lower droop in mV) and diffusion (more leakage).
+- The stress figures use ideal linear gate and input edges. The real write and read drivers must be checked with the device stress check once they are drawn.
+- We did not run mismatch. The offset and gain rows depend on the read settling shown above and on the pedestal study.
