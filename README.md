@@ -1,0 +1,70 @@
+# icetap
+
+icetap draws switched-capacitor waveform sampling channels for IHP SG13G2 and delivers them
+as hard IP (GDS, LEF, symbol, Verilog, datasheet) for detector-readout ASICs that need
+GHz-rate sampling. A channel holds N storage capacitors on one input bus, written one after
+the other by a current-starved delay chain every 0.5 to 1 ns and read out slowly into a
+charge amplifier. Every cell is drawn by the project in Python (klayout.db) from the kit's
+layers, with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim` at 1.2 V. A calibration store
+(8T SRAM) follows in release 0.2.
+
+## State
+
+| block | state |
+|---|---|
+| primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack |
+| memory cell `sca_cell` | drawn, DRC and LVS clean, signed off with its own rows |
+| write chain, bus switches, channel at 16 and 64 cells | not built |
+| calibration store | release 0.2 |
+
+Everything not built yet, and every row not met, stands in `signoff/pending` with its reason.
+The voltage plan (VC, VB, VR, the boost reference VH and the switch sizes) is in
+`doc/voltage_plan.md`, and the design review table in `doc/design_review.rst`.
+
+## Fresh machine
+
+```
+make          # build every layout and netlist, run the sign-off, print signoff/pending
+make test     # unit tests
+```
+
+`.ci/run` does both from an empty HOME and installs the Python packages it needs.
+
+## Tools
+
+The project needs the machine's EDA tools on PATH: `signoff`, ngspice, Magic, Netgen and
+KLayout, with the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off.
+It judges what the project has built (DRC, LVS, extraction and the specification's rows over
+corners) and is never edited or wrapped here. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
+
+| configuration | what it signs off |
+|---|---|
+| `signoff/sca_cell.toml` | the memory cell with its tracking-bandwidth and droop rows, and the primitive test cells |
+| `signoff/sca16.toml` | the 16-cell channel against the locked short specification, run in CI |
+| `signoff/sca64.toml` | the 64-cell channel against the binding specification |
+| `signoff/sram8t.toml` | the calibration store |
+
+The `*.limits.toml` files in `signoff/` are the locked specification, copied unchanged.
+
+## Commands
+
+| command | does |
+|---|---|
+| `icetap build cell --cap 100f --out build/cell` | memory cell: one GDS per cell in `build/cell/cells` and `sca_cell.spice` |
+| `icetap build prims --out build/prims` | primitive test cells |
+| `icetap merge DIR TOP OUT` | merges the per-cell files under one top cell |
+| `icetap check DIR --layout-only` | own layout rules (each per-cell GDS under 50 KB) |
+| `signoff sim signoff/voltage_plan.toml BENCH --schematic` | a voltage-plan study deck at the five corners |
+
+## Layout
+
+```
+icetap/      tech, netlist, gds, prims/, sca/, sizing, layout_rules, cli
+benches/     testbenches of signed-off rows
+study/       voltage-plan and review decks (signoff sim only)
+signoff/     configurations, the locked limits, pending
+tests/       pytest; cases/ holds own inputs, fixtures/ files taken from elsewhere
+doc/         voltage plan, design review
+```
