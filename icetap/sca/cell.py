@@ -11,7 +11,7 @@ from icetap.prims.via import PAD, via_stack
 PORTS = ["INB", "X", "VC", "RDB", "W", "R", "VSS"]
 
 # Sizes from the voltage-plan study
-WRITE_W = 1000
+WRITE_W = 1500
 READ_W = 1000
 SWITCH_L = 130
 
@@ -60,9 +60,10 @@ def sca_cell(library=None, capacitance=100e-15, write_w=WRITE_W, read_w=READ_W, 
     # VC AND RDB RAILS
     rails = {}
     sources = {"VC": write_ports["S"].box, "RDB": read_ports["S"].box}
-    span = min(s.height() for s in sources.values())
-    low = min(s.bottom for s in sources.values()) + span // 4
-    high = max(s.top for s in sources.values()) - span // 4
+    # Both vias sit where the two source stripes overlap, clear of the gate pads.
+    via_half = tech.VIA_A // 2 + tech.VIA_C1
+    low = max(s.bottom for s in sources.values()) + via_half
+    high = min(s.top for s in sources.values()) - via_half
     if high - low < tech.MX_A + tech.MX_E:
         raise ValueError("sca_cell: switches too narrow for the VC and RDB rails")
     for net, y in (("VC", low), ("RDB", high)):

@@ -1,0 +1,320 @@
+Design review of the channel plan
+=================================
+
+This table keeps the faults found in the channel plan before any layout was drawn, with the
+fix that the plan now carries and the test or run that covers each. Rows 1 to 15 are the
+findings of the design review of the first plan. Rows 16 and 17 were found later by reading
+the plan and the specification, and were then simulated at schematic level. Rows 18 to 23 are
+the design review of the fixed boost reference that the voltage-plan study proposed (VH =
+1.2 V in place of VDD). That review had only the requirements, the plan and the proposed
+change, and ran single devices and one cell on the kit's models in ngspice.
+
+Where a test does not exist yet, the row names the step of the plan's order of work that adds
+it. Figures in rows 1 to 15 are the hand calculations and single-device runs behind the
+findings. The voltage-plan study (``doc/voltage_plan.md``) replaces them with our own runs.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A write switch at VC = 0.6 V with its gate at VDD is below threshold at ss, 1.08 V and
+       -40 °C (7.4 nA/µm at VGS = 0.48 V). The 800 MHz bandwidth would need 55 to 1,900 µm of
+       width, while the droop at ff, 1.32 V and 85 °C allows 3 to 7 µm.
+     - high
+     - Bootstrapped write lines, VC near 0.7 V, and a voltage-plan study at five corners
+       before any layout.
+     - Voltage-plan study (``ron``, ``cellbw``, ``droop`` in ``signoff/voltage_plan.toml``),
+       memory cell tracking-bandwidth and droop rows (``signoff/sca_cell.toml``), step 5:
+       bandwidth testbench.
+   * - 2
+     - With the read-out of the thesis, reading a low cell drives INB low and pulls the
+       storage nodes of high cells to 0 V for the whole read. At 85 °C they leak 0.2 to 1.3 nA
+       per switch there, about 100 mV over a 64-cell read at 1 µs per cell, and no row could
+       see it.
+     - high
+     - Charge transfer into Cf with INB clamped to VB through the read, VC raised so the pass
+       excursion stays above 0.1 V, and the locked pattern_disturb row.
+     - Voltage-plan study (``pass``), step 6: pattern_disturb testbench with a hand
+       calculation of the leakage charge.
+   * - 3
+     - An input transmission gate at mid-range and slow_cold reaches only 0.65 to 0.74 GHz
+       into a 0.7 pF bus. A bandwidth testbench biased at one end of the range passes anyway.
+     - high
+     - Bootstrapped input switch Sin. The bandwidth row is measured at vin_lo, mid-range and
+       vin_hi and the worst is printed.
+     - Step 5: bandwidth testbench at three levels, 64-cell sign-off.
+   * - 4
+     - A fault can only turn a passing row into a failing one. While bandwidth or pedestal
+       still fails at a slow corner, their faults have nothing to catch. Under a layout fault
+       only labelled nets can be probed.
+     - medium
+     - A fault is listed once its row passes at every corner and waits in
+       ``signoff/pending`` until then. Probed nets carry layout labels.
+     - Faults check of every sign-off run (steps 2 to 5 enter the faults).
+   * - 5
+     - A pedestal taken from (Vin - VC) - (v(INB) - v(xi)) reads 0 in the input-plate copy if
+       xi names the read-switch plate, or over 600 mV for a reason other than injection.
+     - medium
+     - Both plates of Ci are probed by name, and the pedestal is the change of their
+       difference from just before wi falls to 2 ns after.
+     - Step 3: pedestal testbench and the input-plate fault.
+   * - 6
+     - ``icetap spec --corners typ,slow,fast`` hands ``slow`` and ``fast`` to ``signoff sim``,
+       which stops, and each call empties the last report.
+     - medium
+     - slow and fast map to their two corners each, unknown names are refused, and every call
+       gets its own ``--out``.
+     - Step 8: CLI tests (unknown corner fails, report survives a spec run).
+   * - 7
+     - The first CI budget allowed up to 180 minutes on 2 cores. A 16-cell mismatch run at a
+       10 ps step costs 3 to 6 minutes, faults run last on one core each, and a 20 µs hold at
+       10 ps makes 2 million points.
+     - high
+     - 80 core-minutes for the 16-cell sign-off with faults, a point budget per testbench
+       (2 to 3 ns read cycles, at least 1 ns step through holds, ``.save`` of measured nodes)
+       and recorded run times.
+     - CI run on a 2-core machine with times in the sign-off notes (step 1, and step 5 for the
+       channel sign-off).
+   * - 8
+     - Halving the starve mirror ratio doubles only the starved part of the interval. With
+       0.1 to 0.2 ns starved at the slow corners the halved chain still reaches 0.5 ns, so the
+       fault escapes.
+     - medium
+     - Sizing target of 0.35 to 0.45 ns at istarve_max at the slow corners. The halved copy is
+       simulated before the fault is listed.
+     - Step 2: interval testbench on a short chain and on the halved copy, then the mirror
+       fault.
+   * - 9
+     - A 64-cell ptap ring drawn flat has about 3,900 contacts and writes 252 KB against the
+       50 KB limit per cell file.
+     - medium
+     - Contact rows in rings, ties and wide devices are arrays of a one-contact cell. The size
+       check runs on the 64-cell build.
+     - Contact arrays in ``icetap/prims``, ``tests/test_layout_rules.py`` (50 KB per cell
+       file), step 5: the check on the 64-cell build.
+   * - 10
+     - Noise taken from repeated reads of one held cell is near 0, because the held sample is
+       frozen and a transient adds no device noise. kT/C is 204 to 222 µV.
+     - medium
+     - Each repeat is a full write, hold and CDS read with a kT/C trnoise source in the write
+       path, compared once with the square root of (kT/Ci)(1 + C_pi/Ci).
+     - Step 7: noise testbench and its comparison test.
+   * - 11
+     - A read switch gated at VDD has 71 kΩ·µm at slow_cold, so a 1.4 µm switch moves 11 % of
+       the charge in a 2 ns read. The fitted gain moves 4.4 % per sigma of threshold against a
+       0.3 % limit.
+     - high
+     - Read lines boosted like the write lines, so the switch settles within the read cycle.
+     - Voltage-plan study (``settle``), step 6: gain_sigma row.
+   * - 12
+     - A hold node at 0.2 V leaks 4.9 pA/µm through the write switch and 3.6 pA/µm through
+       the read switch at fast_hot, 2.8 mV of droop for 2 + 1.4 µm against 2 mV.
+     - high
+     - VC + VB near 1.2 V, so hold nodes stay within 0.3 to 0.9 V, and the summed switch
+       width on a node stays near 4 µm or less.
+     - Voltage-plan study (``leak``, ``droop``), memory cell droop row
+       (``signoff/sca_cell.toml``), step 6: channel droop row.
+   * - 13
+     - A stress rule of 1.32 V from diffusion to body leaves no substrate device that can pull
+       a boosted node (1.78 to 2.2 V) low.
+     - high
+     - Limits by mechanism: 1.32 V on the oxide and from drain to source, gate to body only
+       while the channel is off, 2.64 V from diffusion to body. Boosted nodes are pulled low
+       through cascoded pairs.
+     - Voltage-plan study (``stress``), step 2: device stress check (``stress.py``) on every
+       testbench.
+   * - 14
+     - With one trnoise source in the write path the noise testbench misses the read-switch
+       noise kT(Ci + C_pi)/Cf², about 228 µV at 85 °C for Ci = Cf, and prints 228 µV where
+       about 320 µV is true.
+     - medium
+     - A second trnoise source in the read path and a second ``.noise`` comparison. The
+       datasheet states that the 300 µV stretch row is likely out of reach at 85 °C for
+       100 fF.
+     - Step 7: noise testbench and both comparison tests.
+   * - 15
+     - Offset and noise printed in AOUT volts shrink as Cf grows, so a larger Cf passes while
+       the input-referred figures grow.
+     - medium
+     - Offset, pattern_disturb and noise are divided by the mean gain of the channel.
+     - Step 6 (offset and pattern testbenches) and step 7 (noise testbench).
+   * - 16
+     - While SIN_EN is high and the channel waits for WSTART, only the boost capacitor holds
+       the gate of Sin at IN + VH, and the plan sets no bound on the wait. At fast_hot a
+       cascoded pull-down of two 2 µm devices leaks 4.0 nA, so a 1 pF boost capacitor loses
+       100 mV in 25 µs, half the boost in 127 µs and all of it within 1 ms. A pass after a
+       long armed wait is sampled through a weak or open Sin, and no testbench waits.
+     - high
+     - Sin's boost is refreshed while SIN_EN is high, so the wait before WSTART is unbounded.
+     - ``signoff sim signoff/review_cases.toml boost_hold --schematic --corner typ,fast_hot``,
+       step 5: armed-wait testbench.
+   * - 17
+     - A cell whose write switch turns on pulls its storage node from VC + Vin - Vold to VC and
+       kicks INB while its neighbours track. With old contents at vin_hi from an unread pass
+       and a new pass at vin_lo, the sample of a tracking cell moves by up to 9.1 mV
+       (slow_cold) against old contents at vin_lo. No row changes the old contents.
+     - high
+     - Every cell is cleared before each pass (SBUS_EN, RST and every R asserted, then
+       released before SIN_EN rises), so a cell's state at switch-on no longer depends on the
+       last pass.
+     - ``signoff sim signoff/review_cases.toml old_contents --schematic --corner
+       typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2``, step 6: old-contents testbench.
+
+   * - 18
+     - With a fixed boost of 1.2 V the gate-to-node voltage of a tracking write switch stays
+       under 1.32 V only for inputs slower than about 0.6 V/ns. An 800 MHz sine of 0.3 V
+       amplitude reaches 1.34 V at slow_hot and a 0.6 V fall in 0.2 ns reaches 1.38 to 1.46 V.
+       0.6 V/ns allows a full-scale sine of only 318 MHz against the 800 MHz row.
+     - high
+     - VH lowered to 1.0 V with a 1.5 µm write switch. A 200 ps full-scale input edge then
+       gives 1.16 to 1.24 V at every corner, and the cell pole is 1.49 GHz at slow_hot
+       (``doc/voltage_plan.md``, revision). No input slope limit is needed.
+     - Voltage-plan study (``stress --at vh=1.0 --at tedge=200p,1n``), step 2: device stress
+       check, step 5: a stress testbench with a full-scale 800 MHz sine and the fastest step
+       at IN through the real Sin.
+   * - 19
+     - The locked corners vary VDD only, so no sign-off run sees a VH error. With VH 5 % high
+       at 1.2 V the two-step read drive reaches 1.36 V from gate to node at slow_cold.
+     - medium
+     - VH = 1.0 V leaves more margin (the read gate reaches at most 1.14 V at nominal VH). The
+       tolerance runs at VH plus and minus 5 % are still to be done.
+     - Step 2: the device stress check on the driver testbenches at VH plus and minus 5 %
+       (``icetap:review:vh_tolerance`` in ``signoff/pending``).
+   * - 20
+     - A boosted line pulled low directly through a cascoded pair puts 1.48 to 1.71 V across
+       the top device at the slow corners, because VDD on its gate falls while VH stays.
+     - medium
+     - The driver takes the line down through its boost capacitor first and engages the
+       cascode only below about 1.2 V.
+     - Step 2: write-driver testbench with the device stress check at five corners.
+   * - 21
+     - Sin kept its gate at Vin + VDD, 1.32 V static at the fast corners, the case that was
+       rejected for the write switch.
+     - high
+     - Sin's boost capacitor is charged from VH like the line drivers.
+     - Step 5: Sin in the fast-edge stress testbench of row 18.
+   * - 22
+     - A regulated VH of 1.2 V cannot be made from VDD = 1.08 V without a charge pump, and a
+       read level of VR + VH needs VR inside the block, while VR belongs to the testbench.
+     - medium
+     - VH = 1.0 V lies under VDD at every corner, so a regulator is possible later. For now VH
+       is a reference pin. The read drive level is chosen with the read driver in step 4.
+     - Step 4: read-line driver. Step 8: ports table of the views.
+   * - 23
+     - The two-step read settles in up to 1.8 ns (2.4 ns at VH = 1.0 V), so a 2 ns read cycle
+       cannot hold the reset release, the reset sample and the read.
+     - low
+     - The mismatch testbench reads in 3 ns cycles, and its point budget is counted with 3 ns.
+     - Voltage-plan study (``settle --at vh=1.0``), step 6: mismatch testbench and its
+       printed run time.
+
+Boost loss during an armed wait
+-------------------------------
+
+Deck ``study/review/boost_hold.sp``. The gate node of Sin starts at vin_hi + VH = 1.9 V
+(VH = 1.00 V from ``benches/plan.spice``) on an ideal 1 pF capacitor to IN. The only load is
+the off pull-down (``review_pulldown``, two 2 µm by 0.13 µm devices, cascode gate at VDD,
+lower gate at 0). The node between the devices settles at 1.18 V at fast_hot, so neither
+device sees more than 1.32 V from drain to source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pull-down leakage
+     - Loss after 10 µs
+     - Loss after 100 µs
+     - Wait to 100 mV loss
+     - Wait to half the boost
+   * - typ
+     - 59 pA
+     - 0.6 mV
+     - 5.9 mV
+     - 1.69 ms
+     - 8.5 ms
+   * - fast_hot
+     - 4.0 nA
+     - 40 mV
+     - 396 mV
+     - 25 µs
+     - 127 µs
+
+A lone 1 µm device with 1.32 V from drain to source and its gate and source at 0 leaks
+1.88 nA at fast_hot, above the 1.2 nA/µm that the leakage figures of the plan suggest by
+extrapolation. The pull-down is only one of the devices on the boosted node, so the real
+loss is larger. Any loss without refresh grows without bound with the wait, so a longer
+device or a larger capacitor only moves the time.
+
+Old contents and the sample of a tracking cell
+----------------------------------------------
+
+Deck ``study/review/old_contents.sp`` with nine memory cells (``review_cell``: 100 fF MIM,
+write switch W = 1.5 µm, read switch W = 1 µm, L = 0.13 µm, 2 fF on the storage node) on a
+1 pF bus, fed from a 50 Ω source through 20 Ω that stand in for Sin. Levels are those of
+``benches/plan.spice`` (VC = 0.70 V, VB = 0.50 V, VR = 0.58 V, write lines at VC + VH =
+1.7 V with a 1 ns rise and a 50 ps fall). The window is k = 4 intervals of 0.5 ns, and cell 8
+rises as cell 4 falls. Before the pass every storage node is set to the level it reaches when
+INB moves from VB to the new input. The figure is the change of the voltage held across Ci of
+cell 4, against old contents at vin_lo, with IN at vin_lo throughout. The last column is the
+largest rise of INB above vin_lo with every old content at vin_hi.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - All vin_hi
+     - Odd cells vin_hi
+     - Even cells vin_hi
+     - After a clear
+     - INB kick
+   * - typ
+     - 8.1 mV
+     - 1.3 mV
+     - 6.8 mV
+     - 5.1 mV
+     - 8.8 mV
+   * - slow_cold
+     - 9.1 mV
+     - 1.1 mV
+     - 8.0 mV
+     - 5.7 mV
+     - 9.7 mV
+   * - slow_hot
+     - 9.0 mV
+     - 1.4 mV
+     - 7.6 mV
+     - 5.5 mV
+     - 9.5 mV
+   * - fast_cold
+     - 7.1 mV
+     - 1.5 mV
+     - 5.6 mV
+     - 4.4 mV
+     - 8.1 mV
+   * - fast_hot
+     - 7.1 mV
+     - 2.0 mV
+     - 5.1 mV
+     - 4.0 mV
+     - 7.8 mV
+
+The sample depends on the last pass by 3.5 to 4.6 times the 2 mV allowed for pattern errors at
+every corner. The 1 ns rise of the write lines spreads each kick over the nanosecond before
+the sample is taken, and rising edges that lead by 50 ps change the worst figure by less than
+0.3 mV. We did not vary the 20 Ω that stand in for Sin. The bandwidth allows a
+weaker Sin, which would settle the kicks more slowly.
+
+After a clear every storage node starts from VR + Vin - VB, so the charge a cell takes at
+switch-on no longer depends on the last pass. It still depends on the input at that moment,
+because the node steps by VC + VB - VR - Vin, which is 0.32 V at vin_lo (the column above)
+and zero at 0.62 V. For a slow input this adds to the gain and offset of each cell. We ran
+the cleared case at vin_lo only.

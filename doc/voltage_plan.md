@@ -7,20 +7,21 @@
 | VC, write reference | 0.70 V |
 | VB, bus clamp in hold and read | 0.50 V |
 | VR, amplifier reference (testbench) | 0.58 V |
-| VH, boost amplitude | 1.20 V, fixed, not derived from VDD |
-| write line high | VC + VH = 1.90 V, rising edge at least 1 ns (0 to 1.9 V) |
-| read line high | VR + VH = 1.78 V, two steps: VDD first, boost 0.7 ns later |
-| write switch Mw | sg13_lv_nmos, W/L = 1.0/0.13 µm |
+| VH, boost amplitude | 1.00 V, a fixed reference that does not follow VDD (new reference pin VH) |
+| write line high | VC + VH = 1.70 V, rising edge of at least 1 ns; the falling (sampling) edge is not constrained |
+| read line high | VR + VH = 1.58 V in the study, two steps: VDD first, boost 0.7 ns later |
+| write switch Mw | sg13_lv_nmos, W/L = 1.5/0.13 µm |
 | read switch Mr | sg13_lv_nmos, W/L = 1.0/0.13 µm |
-| Ci, Cf | 100 fF each, one cap_cmim unit of 8.1 x 8.1 µm |
+| Ci, Cf | 100 fF each, one cap_cmim unit of 8.11 x 8.11 µm |
+| read cycle of the mismatch testbench | 3 ns |
 
 Written nodes hold VC + VB - Vin = 0.3 to 0.9 V, and during a pass they swing between VC - 0.6 V = 0.1 V and VC + 0.6 V = 1.3 V. The top of that swing is the reason VC stays at 0.70 V. Above 0.72 V a node written at vin_lo would put more than 1.32 V from its drain to the grounded gate of its own write switch.
 
-The boost departs from the plan's VC + VDD. At the fast corners VDD is 1.32 V, so a VC + VDD gate sits exactly at the 1.32 V gate-to-source limit with the node at VC and goes over it whenever the node moves below VC. We boost by a fixed 1.20 V instead. The boost capacitors must then be charged from a 1.20 V reference that does not follow VDD (one more reference pin, or an on-chip regulated precharge). In return the gate keeps 0.12 V of margin at every corner and is 0.12 V stronger than VC + VDD at the slow corners, so the write switch is 20 % narrower for the same pole.
+The boost departs from the plan's VC + VDD. At the fast corners VDD is 1.32 V, so a VC + VDD gate sits exactly at the 1.32 V gate-to-source limit with the node at VC and goes over it whenever the node moves below VC. We first proposed a fixed 1.20 V boost. The design review of that change (doc/design_review.rst, rows 18 to 23) showed that a tracking cell then sees up to 1.46 V across its oxide for a full-scale input edge of 200 ps, so only inputs slower than about 0.6 V/ns would be allowed. That is a 318 MHz full-scale sine against an 800 MHz channel. We took the review's fix: VH = 1.00 V with a wider write switch. The gate then keeps 80 mV of margin for a 200 ps full-scale input edge at every corner, and VH lies below VDD at the slow corners (1.08 V), so it can be regulated from VDD later instead of coming from a pin. The boost capacitors of the write and read drivers (and of the input switch Sin) are charged from VH.
 
 Ci/Cf = 1 puts AOUT at 0.22 to 0.85 V for the full input range, which is inside 0.15 to 0.93 V at VDD = 1.08 V with 70 to 80 mV to spare. The effective gain is about 1.04 from the storage-node parasitics, and the read switch's charge injection shifts every level by 20 to 30 mV downwards, which VR = 0.58 V re-centres. Ci and Cf are the same MIM unit, so the ratio does not move with the cap corner.
 
-All figures below are schematic-level runs of the single switch (`nsw`) and of the memory cell (`memcell`) in `study/cells.spice`, on the kit's models with no extraction. The storage node carries an extra 2 fF for plate and wiring capacitance. Every command runs from the project root and covers the five corners unless a corner is named.
+The sections below give the study in the order it was run, first at VH = 1.20 V and W = 1.0 µm. The section "Revision at VH = 1.0 V" repeats the runs that the change moves. All figures are schematic-level runs of the single switch (`nsw`) and of the memory cell (`memcell`) in `study/cells.spice`, on the kit's models with no extraction. The storage node carries an extra 2 fF for plate and wiring capacitance. Every command runs from the project root and covers the five corners unless a corner is named.
 
 ## On-resistance
 
@@ -133,12 +134,30 @@ With VC + VDD the rule fails at both fast corners for any edge we tried. With VC
 
 The two-step drive does not help the write switch at the slow corners, because a VDD gate lifts a node at 0.1 V only to about 0.45 V. For the read switch it does, since RDB pulls the node to VR within the first step. The remaining classes are far from their limits: drain to source is at most 0.6 V (write) and 0.72 V (read), diffusion to body at most 1.3 V, and both gates are at 0 whenever their channels are off.
 
+## Revision at VH = 1.0 V
+
+These runs repeat the study at the chosen plan (VH = 1.0 V, write switch 1.5 µm, read switch 1.0 µm).
+
+`signoff sim signoff/voltage_plan.toml cellbw --schematic --at vh=1.0 --at ww=1.5u`, `droop --schematic --at ww=1.5u`, `settle --schematic --at vh=1.0 --at tstep=700p` and `stress --schematic --at vh=1.0 --at ww=1.5u --at tedge=200p,1n --at trise=100p,1n`:
+
+| corner | cell pole | droop at 0.9 V (2.5 µm on the node) | read settling to 0.01 % | gate to node, 200 ps input edge | gate to node, write rise 100 ps / 1 ns |
+|---|---|---|---|---|---|
+| typ | 1.94 GHz | 0.17 mV | 1.56 ns | 1.19 V | 1.39 / 1.04 V |
+| slow_cold | 1.57 GHz | 0.02 mV | 2.35 ns | 1.22 V | 1.43 / 1.07 V |
+| slow_hot | 1.49 GHz | 0.09 mV | 2.40 ns | 1.24 V | 1.44 / 1.07 V |
+| fast_cold | 2.47 GHz | 0.37 mV | 1.54 ns | 1.16 V | 1.35 / 1.02 V |
+| fast_hot | 2.25 GHz | 1.27 mV | 1.96 ns | 1.17 V | 1.36 / 1.02 V |
+
+The settling column is the worst of the three nodes of the two-step read drive. The read line with VH = 1.0 V puts at most 1.14 V from gate to node. Read settling takes up to 2.40 ns from the read edge, so the mismatch testbench reads in 3 ns cycles rather than 2.5 ns. The write line must still rise over about 1 ns, because a 100 ps rise onto a node left at 0.1 V reaches 1.44 V. A full-scale input edge of 200 ps stays at or below 1.24 V, so the channel needs no input slope limit. The droop at fast_hot grows to 1.27 mV with 2.5 µm of switch on the node, inside the cell's 1.5 mV target.
+
+The extracted memory cell (`signoff run signoff/sca_cell.toml`) gives a tracking bandwidth of 1401 MHz at slow_hot (2281 MHz at fast_cold) and a droop of 0.81 mV at ff and 85 °C. The extracted droop is lower than the schematic figure. The two testbenches differ: the cell testbench writes its node through the switch, so the node holds about 0.88 V after the pedestal rather than the 0.90 V that the study sets with .ic, and the extracted netlist carries the drawn parasitics. We have not run the two causes apart.
+
 ## Targets for the memory cell
 
 | row | figure | target | schematic |
 |---|---|---|---|
-| tracking bandwidth | -3 dB of the voltage across Ci, ideal source on INB at 0.3, 0.6 and 0.9 V, write gate at VC + VH from an ideal source, worst over corners and bias | at least 1.3 GHz | 1.44 GHz at slow_hot |
-| droop | change over t_hold of the voltage across Ci, INB at VB, both gates at 0, nodes at 0.3, 0.6 and 0.9 V, at 85 °C, worst | at most 1.5 mV | 1.03 mV at fast_hot |
+| tracking bandwidth | -3 dB of the voltage across Ci, ideal source on INB at 0.3, 0.6 and 0.9 V, write gate at VC + VH from an ideal source, worst over corners and bias | at least 1.3 GHz | 1.49 GHz at slow_hot |
+| droop | change over t_hold of the voltage across Ci, INB at VB, both gates at 0, nodes at 0.3, 0.6 and 0.9 V, at 85 °C, worst | at most 1.5 mV | 1.27 mV at fast_hot |
 
 The channel's bandwidth is roughly the cell pole in cascade with the pole of the 50 Ω source, the input switch and INB. With a 1.3 GHz cell, that second pole must be at least 1.25 GHz for the channel to reach 0.9 GHz, which keeps 12 % over the specification's 800 MHz. The 0.14 GHz between the schematic and the target is left for the extracted storage-node capacitance and the wiring resistance of the cell.
 
@@ -151,6 +170,8 @@ The channel droop is the cell droop plus what the channel adds on the storage no
 ## Not covered
 
 - The channel bandwidth row needs the input switch and INB, which do not exist yet.
-- Everything here is schematic-level. The extracted cell will add capacitance on the storage node (lower bandwidth, slightly lower droop in mV) and diffusion (more leakage).
+- Everything in the study is schematic-level. Only the two cell rows above were run on the extracted cell.
+- The VH tolerance was not swept. The review found the read two-step drive reaching 1.36 V with VH 5 % high at 1.2 V; at 1.0 V the margin is larger, but the runs at VH plus and minus 5 % wait for the drivers and the stress check (plan step 2).
+- The cascoded pull-downs of the boosted lines were not simulated here. The review showed 1.48 to 1.71 V across the top device at the slow corners for a directly cascoded 1.9 V line; the driver of plan step 2 must take the line down through its boost capacitor first.
 - The stress figures use ideal linear gate and input edges. The real write and read drivers must be checked with the device stress check once they are drawn.
 - We did not run mismatch. The offset and gain rows depend on the read settling shown above and on the pedestal study.
