@@ -73,7 +73,7 @@ class Canvas:
         return box
 
     def pin(self, name, metal, box, label=False):
-        """Record a port piece. Only top cells label theirs, because Magic keeps labels of subcells as net names."""
+        # Only top cells label their ports, because Magic keeps labels of subcells as net names.
         self.ports.append(Port(name, metal, box))
         if label:
             text = db.Text(name, db.Trans(box.center()))
