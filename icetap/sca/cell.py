@@ -1,5 +1,3 @@
-import klayout.db as db
-
 from icetap import tech
 from icetap.netlist import Circuit
 from icetap.prims import Canvas, Library
@@ -58,7 +56,6 @@ def sca_cell(library=None, capacitance=100e-15, write_w=WRITE_W, read_w=READ_W, 
                min(write_ports["D"].box.top, read_ports["D"].box.top))
 
     # VC AND RDB RAILS
-    rails = {}
     sources = {"VC": write_ports["S"].box, "RDB": read_ports["S"].box}
     # Both vias sit where the two source stripes overlap, clear of the gate pads.
     via_half = tech.VIA_A // 2 + tech.VIA_C1
@@ -70,7 +67,6 @@ def sca_cell(library=None, capacitance=100e-15, write_w=WRITE_W, read_w=READ_W, 
         rail = canvas.box("Metal2", 0, y - tech.MX_A // 2, plate, y + tech.MX_A // 2)
         _via1(canvas, sources[net].center().x, y)
         canvas.pin(net, "Metal2", rail, label=True)
-        rails[net] = rail
 
     # SUBSTRATE TIE
     gates = write_ports["G"].box + read_ports["G"].box
