@@ -66,5 +66,5 @@ benches/     testbenches of signed-off rows
 study/       voltage-plan and review decks (signoff sim only)
 signoff/     configurations, the locked limits, pending
 tests/       pytest; cases/ holds own inputs, fixtures/ files taken from elsewhere
-doc/         voltage plan, design review
+doc/         voltage plan, channel rules, design review, sign-off notes
 ```
