@@ -19,15 +19,17 @@ def parse_capacitance(text):
     return float(match.group(1)) * PREFIXES[match.group(2)]
 
 
-def build_cell(capacitance, out):
+def build_cell(capacitance):
     from icetap.sca.cell import sca_cell
     library = Library()
-    cell = sca_cell(library, capacitance)
+    cell = sca_cell(library, 100e-15 if capacitance is None else capacitance)
     return library, {cell.name: cell}
 
 
-def build_prims(capacitance, out):
+def build_prims(capacitance):
     from icetap.prims.testcells import TEST_CELLS
+    if capacitance is not None:
+        raise ValueError("the primitive test cells have fixed sizes and take no --cap")
     library = Library()
     tops = [draw(library) for draw in TEST_CELLS]
     return library, {prim.name: prim for prim in tops}
@@ -40,7 +42,7 @@ def build(args):
     # Everything is drawn in memory and written to a scratch folder first, so a failed
     # build leaves the last good one in place.
     try:
-        library, tops = BLOCKS[args.block](args.cap, args.out)
+        library, tops = BLOCKS[args.block](args.cap)
     except ValueError as error:
         sys.exit(f"icetap build: {error}")
     out = Path(args.out)
@@ -88,7 +90,7 @@ def main(argv=None):
 
     p = commands.add_parser("build", help="draw a block: one GDS per cell and its netlist")
     p.add_argument("block", choices=sorted(BLOCKS))
-    p.add_argument("--cap", type=parse_capacitance, default=100e-15, help="storage capacitance, e.g. 100f")
+    p.add_argument("--cap", type=parse_capacitance, help="storage capacitance of the cell, 100f if not given")
     p.add_argument("--out", required=True)
     p.set_defaults(run=build)
 

@@ -66,6 +66,11 @@ def test_undrawable_capacitance_keeps_last_build(build_copy, cap, reason, unit):
     assert [path.name for path in build_copy.parent.iterdir()] == ["cell"]
 
 
+def test_prims_refuse_a_capacitance(tmp_path):
+    assert run("build", "prims", "--cap", "50f", "--out", tmp_path / "prims") != 0
+    assert list(tmp_path.iterdir()) == []
+
+
 # CHECK
 def test_check_passes_on_good_build(good_build, capsys):
     assert run("check", good_build, "--layout-only") == 0

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from icetap import gds, tech
+from icetap import gds
 from icetap.layout_rules import CELL_FILE_LIMIT
 from icetap.prims import Library
 from icetap.prims.cmim import cmim_unit, mim_capacitance
