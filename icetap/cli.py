@@ -35,7 +35,16 @@ def build_prims(capacitance):
     return library, {prim.name: prim for prim in tops}
 
 
-BLOCKS = {"cell": build_cell, "prims": build_prims}
+def build_chain(capacitance):
+    from icetap.sca.chain import chain
+    if capacitance is not None:
+        raise ValueError("the write chain has no storage capacitor and takes no --cap")
+    library = Library()
+    top = chain(library)
+    return library, {top.name: top}
+
+
+BLOCKS = {"cell": build_cell, "prims": build_prims, "chain": build_chain}
 
 
 def build(args):

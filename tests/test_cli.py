@@ -66,6 +66,21 @@ def test_undrawable_capacitance_keeps_last_build(build_copy, cap, reason, unit):
     assert [path.name for path in build_copy.parent.iterdir()] == ["cell"]
 
 
+def test_chain_builds_every_cell_under_the_size_limit(tmp_path):
+    out = tmp_path / "chain"
+    assert run("build", "chain", "--out", out) == 0
+    names = {path.stem for path in (out / "cells").glob("*.gds")}
+    assert {"sca_chain8", "chain_stage", "chain_head", "write_driver", "starved_inv"} <= names
+    assert ".subckt sca_chain8 WSTART WEND W0 W1 W2 W3 W4 W5 W6 W7 ISTARVE VC VH VDD VSS" in (
+        out / "sca_chain8.spice").read_text()
+    assert run("check", out, "--layout-only") == 0
+
+
+def test_chain_refuses_a_capacitance(tmp_path):
+    assert run("build", "chain", "--cap", "100f", "--out", tmp_path / "chain") != 0
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_prims_refuse_a_capacitance(tmp_path):
     assert run("build", "prims", "--cap", "50f", "--out", tmp_path / "prims") != 0
     assert list(tmp_path.iterdir()) == []

@@ -102,3 +102,42 @@ def test_sca_cell_files_and_pins(tmp_path):
                 spot = db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
                 assert not metal.interacting(db.Region(spot)).is_empty(), shape.text.string
     assert labels == PINS
+
+
+# ROW ROUTER
+def test_pack_shares_a_lane_only_between_apart_spans():
+    from icetap.prims.row import TRACK_GAP, _pack
+
+    apart = _pack({"a": (0, 1000), "b": (1000 + TRACK_GAP, 3000)})
+    assert apart["a"][0] == apart["b"][0]
+    for first, second in (("a", "b"), ("b", "a")):
+        close = _pack({first: (0, 1000), second: (1000 + TRACK_GAP - 5, 3000)})
+        assert close["a"][0] != close["b"][0]
+
+
+def test_row_refuses_a_port_with_no_pin():
+    from icetap.prims.row import Row
+
+    row = Row(Library(), "lonely", ["A", "Y", "VSS"])
+    row.tie("VSS")
+    row.nmos("Y", "A", "VSS", "VSS", 500)
+    row2 = Row(Library(), "lonely2", ["A", "Y", "Z", "VSS"])
+    row2.tie("VSS")
+    row2.nmos("Y", "A", "VSS", "VSS", 500)
+    assert row.finish().circuit.ports == ["A", "Y", "VSS"]
+    with pytest.raises(ValueError, match="Z"):
+        row2.finish()
+
+
+@pytest.mark.parametrize("fingers, metal", [(1, "Metal1"), (2, "Metal2"), (3, "Metal2")])
+def test_drain_of_a_multi_finger_device_leaves_on_metal2(fingers, metal):
+    # A lone drain stripe between two sources cannot drop on Metal1 past the source strap.
+    assert nmos(Library(), 1000, fingers=fingers).port("D").metal == metal
+
+
+@pytest.mark.parametrize("ratio", [0, -1.5])
+def test_mirror_refuses_a_ratio_that_is_not_positive(ratio):
+    from icetap.prims.mirror import mirror
+
+    with pytest.raises(ValueError):
+        mirror(Library(), ratio)

@@ -50,14 +50,17 @@ def _draw_mos(library, name, kind, w, l, fingers):
         stripes.append(canvas.box("Metal1", x - tech.M1_A // 2, bottom, x + tech.M1_A // 2, top))
 
     # GATES AND THEIR CONTACT BAR
+    # Centred contact columns can stop well short of a wide device's top edge, so the gate
+    # contact keeps its own clearance to Activ as well as the Metal1 space to the stripes.
     pad_bottom = max(s.top for s in stripes) + tech.M1_B
-    contact_bottom = pad_bottom + (GATE_PAD - tech.CNT_A) // 2
+    contact_bottom = max(pad_bottom + (GATE_PAD - tech.CNT_A) // 2, w + tech.CNT_E)
+    pad_bottom = contact_bottom - (GATE_PAD - tech.CNT_A) // 2
     bar_bottom = contact_bottom - tech.CNT_D
     centres = [g + l // 2 for g in gates]
     for g in gates:
         canvas.box("GatPoly", g, -tech.GAT_C, g + l, bar_bottom)
     left, right = centres[0] - GATE_PAD // 2, centres[-1] + GATE_PAD // 2
-    canvas.box("GatPoly", left, bar_bottom, right, bar_bottom + GATE_PAD)
+    canvas.box("GatPoly", min(left, gates[0]), bar_bottom, max(right, gates[-1] + l), bar_bottom + GATE_PAD)
     for x in centres:
         canvas.box("Cont", x - tech.CNT_A // 2, contact_bottom, x + tech.CNT_A // 2,
                    contact_bottom + tech.CNT_A)
@@ -72,7 +75,9 @@ def _draw_mos(library, name, kind, w, l, fingers):
                             sources[-1].right, strap_top)
         for s in sources:
             canvas.box("Metal1", s.left, strap_top - tech.M1_A, s.right, s.bottom)
-    if len(drains) > 1:
+    # The source strap closes the space under the stripes, so every drain of a multi-finger
+    # device leaves on a Metal2 strap, even a lone one.
+    if len(sources) > 1:
         via_y = (drains[0].bottom + drains[0].top) // 2
         half = tech.VIA_A // 2
         for d in drains:
@@ -80,8 +85,9 @@ def _draw_mos(library, name, kind, w, l, fingers):
             canvas.box("Metal1", x - half - tech.VIA_C, via_y - half - tech.VIA_C1,
                        x + half + tech.VIA_C, via_y + half + tech.VIA_C1)
             canvas.box("Via1", x - half, via_y - half, x + half, via_y + half)
-        drain = canvas.box("Metal2", drains[0].center().x - half - tech.VIA_C1, via_y - tech.MX_A // 2,
-                           drains[-1].center().x + half + tech.VIA_C1, via_y + tech.MX_A // 2)
+        left = drains[0].center().x - half - tech.VIA_C1
+        right = max(drains[-1].center().x + half + tech.VIA_C1, left + tech.MX_D // tech.MX_A + tech.GRID)
+        drain = canvas.box("Metal2", left, via_y - tech.MX_A // 2, right, via_y + tech.MX_A // 2)
         drain_metal = "Metal2"
 
     # IMPLANT AND WELL

@@ -4,6 +4,10 @@ from icetap.prims import Canvas
 from icetap.prims.cmim import cmim_unit
 from icetap.prims.mos import nmos, pmos
 from icetap.prims.tie import TIE, guard_ring, ntap, ptap
+from icetap.prims.boost import write_driver
+from icetap.prims.mirror import mirror
+from icetap.prims.starved import starved_inv
+from icetap.sca.chain import MIRROR_RATIO
 
 # Cells that exist only so that DRC and LVS see every primitive and option.
 
@@ -52,3 +56,30 @@ def small_mim(library):
 
 
 TEST_CELLS = [nmos_fingers, pmos_fingers, ringed_nmos, small_mim]
+
+
+def _wrapped(library, name, prim):
+    """A row cell placed alone, its ports labelled where they leave it."""
+    canvas = Canvas(library, name)
+    ports = canvas.place(prim)
+    circuit = Circuit(name, prim.circuit.ports)
+    circuit.instance(prim.circuit, "X1", {p: p for p in prim.circuit.ports})
+    for port in ports:
+        if port.metal == "Metal3":
+            canvas.pin(port.name, port.metal, port.box, label=True)
+    return canvas.prim(circuit)
+
+
+def starved(library):
+    return _wrapped(library, "test_starved_inv", starved_inv(library))
+
+
+def bias_mirror(library):
+    return _wrapped(library, "test_mirror", mirror(library, MIRROR_RATIO))
+
+
+def driver(library):
+    return _wrapped(library, "test_write_driver", write_driver(library))
+
+
+TEST_CELLS += [starved, bias_mirror, driver]
