@@ -57,3 +57,38 @@ def sampled_noise(c, kelvin=358.15):
 
 def droop(leakage, hold, c):
     return leakage * hold / c
+
+
+# STARVED CHAIN
+# Cards sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp at tt: oxide thickness and gate overlap
+# (lov, as a drawn device sees it before extraction).
+NMOS_OXIDE = 2.2404e-9
+PMOS_OXIDE = 1.9704e-9
+NMOS_OVERLAP = 2.9423e-8
+PMOS_OVERLAP = 2.5254e-8
+
+load, supply, bias, ratio = sp.symbols("C_node V_DD I_STARVE m", positive=True)
+
+# Each stage moves two nodes, each by half the supply, with the mirrored starving current.
+starved_interval = 2 * load * (supply / 2) / (ratio * bias)
+
+
+def gate_capacitance(kind, w, l):
+    """Gate to channel plus both overlaps of one device, in farads; w and l in metres."""
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"gate_capacitance: kind must be nmos or pmos, not {kind!r}")
+    if w <= 0 or l <= 0:
+        raise ValueError(f"gate_capacitance: w and l must be positive, not {w} and {l}")
+    thickness, overlap = (NMOS_OXIDE, NMOS_OVERLAP) if kind == "nmos" else (PMOS_OXIDE, PMOS_OVERLAP)
+    cox = OXIDE_PERMITTIVITY * EPSILON_0 / thickness
+    return cox * w * (l + 2 * overlap)
+
+
+def chain_interval(istarve, mirror_ratio, vdd, node_capacitance):
+    """Starved part of one chain interval, in seconds."""
+    for name, value in (("istarve", istarve), ("mirror_ratio", mirror_ratio), ("vdd", vdd),
+                        ("node_capacitance", node_capacitance)):
+        if not value > 0:
+            raise ValueError(f"chain_interval: {name} must be positive, not {value}")
+    values = {load: node_capacitance, supply: vdd, bias: istarve, ratio: mirror_ratio}
+    return float(starved_interval.subs(values))
