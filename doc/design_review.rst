@@ -7,7 +7,8 @@ findings of the design review of the first plan. Rows 16 and 17 were found later
 the plan and the specification, and were then simulated at schematic level. Rows 18 to 23 are
 the design review of the fixed boost reference that the voltage-plan study proposed (VH =
 1.2 V in place of VDD). That review had only the requirements, the plan and the proposed
-change, and ran single devices and one cell on the kit's models in ngspice.
+change, and ran single devices and one cell on the kit's models in ngspice. Rows 24 to 31 are
+the design review of the write chain and its bootstrapped driver (plan step 2).
 
 Where a test does not exist yet, the row names the step of the plan's order of work that adds
 it. Figures in rows 1 to 15 are the hand calculations and single-device runs behind the
@@ -33,8 +34,9 @@ Findings
      - Bootstrapped write lines, VC near 0.7 V, and a voltage-plan study at five corners
        before any layout.
      - Voltage-plan study (``ron``, ``cellbw``, ``droop`` in ``signoff/voltage_plan.toml``),
-       memory cell tracking-bandwidth and droop rows (``signoff/sca_cell.toml``), step 5:
-       bandwidth testbench.
+       memory cell tracking-bandwidth and droop rows (``signoff/sca_cell.toml``), the drawn
+       bootstrapped write driver with its ``write_high`` and ``write_fall`` rows on the
+       extracted chain (``signoff/sca_chain.toml``), step 5: bandwidth testbench.
    * - 2
      - With the read-out of the thesis, reading a low cell drives INB low and pulls the
        storage nodes of high cells to 0 V for the whole read. At 85 °C they leak 0.2 to 1.3 nA
@@ -91,8 +93,10 @@ Findings
      - medium
      - Sizing target of 0.35 to 0.45 ns at istarve_max at the slow corners. The halved copy is
        simulated before the fault is listed.
-     - Step 2: interval testbench on a short chain and on the halved copy, then the mirror
-       fault.
+     - ``benches/chain.sp`` on the extracted eight-stage chain, rows ``interval_fastest``
+       and ``interval_centred`` (``signoff/sca_chain.toml``), and the ``[[fault]]``
+       ``tests/faults/mirror_ratio_halved.patch``, which the faults check simulates at every
+       corner.
    * - 9
      - A 64-cell ptap ring drawn flat has about 3,900 contacts and writes 252 KB against the
        50 KB limit per cell file.
@@ -216,6 +220,75 @@ Findings
      - The mismatch testbench reads in 3 ns cycles, and its point budget is counted with 3 ns.
      - Voltage-plan study (``settle --at vh=1.0``), step 6: mismatch testbench and its
        printed run time.
+
+   * - 24
+     - The chain is sized on the extracted netlist, where wiring is about half of each chain
+       node's load. On the schematic the same chain runs at 0.32 to 0.39 ns per interval at
+       istarve_min and fails interval_slowest at every corner.
+     - high
+     - The interval rows are judged on the extracted chain only, and the channel note says
+       that the mirror ratio is chosen again whenever the stage layout changes.
+     - Rows ``interval_fastest`` and ``interval_slowest`` on the extracted chain,
+       ``tests/test_sizing.py`` (hand calculation with the extracted wiring).
+   * - 25
+     - On the schematic a chain with its starving devices halved still meets
+       interval_fastest at the slow corners, so the mirror fault would escape there.
+     - medium
+     - The fault is planted in the layout and judged on the extracted chain at every
+       corner.
+     - ``[[fault]]`` mirror_ratio_halved in ``signoff/sca_chain.toml``.
+   * - 26
+     - The first head formed the pulse as WSTART and not the tap, so the window followed how
+       long WSTART stayed high. A WSTART of 0.3 ns gave windows of 0.22 ns and no boost, and
+       one of 0.13 ns fired no line.
+     - high
+     - The rising edge of WSTART makes a short pulse that sets a run latch, and the tap
+       clears it.
+     - ``benches/chain.sp`` drops WSTART 1 ns after its edge, before the window ends, at
+       every corner.
+   * - 27
+     - A second WSTART edge after the tap has cleared the latch, but while the pulse is
+       still in later stages, starts a second pulse inside the pass, which then starts
+       without the clear.
+     - medium
+     - Open. WSTART must not rise again before WEND has fallen. The run latch now comes up
+       cleared through a weak leak; a busy latch cleared by WEND is still to be drawn.
+     - ``icetap:review:second_wstart`` in ``signoff/pending``.
+   * - 28
+     - In the first driver MT opened before T fell, because its gate stayed at 0.8 to 1.0 V
+       instead of following B. W was left at 1.36 to 1.48 V for the cascode to take down,
+       and MT's drain-to-well junction was forward biased by about 0.75 V on every write.
+     - medium
+     - MT's gate follows B through a 1 um NMOS, MT opens two inverter delays after B falls,
+       and the cascoded pull-down conducts only once B is low.
+     - Rows ``stress_channel`` and ``write_fall`` on the extracted chain.
+   * - 29
+     - The stress rule's 1.32 V equals VDD at the fast corners, so the overshoot of ordinary
+       logic edges (0.05 to 0.15 V for tens of picoseconds) puts most logic devices over the
+       limit. The boosted devices stay below it.
+     - medium
+     - Open. The plan has to say how overshoot this short is judged; until then the stress
+       rows stay in ``signoff/pending`` with their figures.
+     - Rows ``stress_oxide`` and ``stress_channel`` of ``signoff/sca_chain.toml``.
+   * - 30
+     - The drawn driver reaches 1.62 to 1.65 V, not 1.70 V, because W's load takes part of
+       the boost capacitor's charge. Scaled from the extracted cell, the cell pole at
+       slow_hot falls from 1401 MHz towards 1.28 GHz, under the cell's 1.3 GHz target.
+     - medium
+     - Open. The bandwidth and pedestal benches must drive W from the driver, and the level
+       must be recovered (a larger boost capacitor, less load on W) or the switch widened.
+     - Row ``write_high`` (``icetap`` pending row until it is met).
+   * - 31
+     - Switching stages disturb the shared bias lines, so the intervals grow along the chain
+       (3.1 % DTNL with no mismatch at the fast corners in the first chain).
+     - low
+     - About 1 pF of MOS capacitance on each bias line in the mirror.
+     - Stretch row ``dtnl_sigma`` with 10 mismatch samples at typ.
+
+Rows 24 to 31 come from the design review of the write chain and driver. That review had the
+plan, the earlier findings and the proposed schematic, and ran ngspice on the schematic only,
+at all five corners. Its figures are schematic figures; the fixes were then run on the
+extracted chain.
 
 Boost loss during an armed wait
 -------------------------------

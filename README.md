@@ -12,9 +12,10 @@ layers, with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim` at 1.2 V. A calibrati
 
 | block | state |
 |---|---|
-| primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack |
+| primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack, starved inverter, bias mirror, bootstrapped write-line driver |
 | memory cell `sca_cell` | drawn, DRC and LVS clean, signed off with its own rows |
-| write chain, bus switches, channel at 16 and 64 cells | not built |
+| write chain `sca_chain8` | eight stages with head and mirror, drawn, DRC and LVS clean, own rows in `signoff/sca_chain.toml` |
+| bus switches, read drivers, channel at 16 and 64 cells | not built |
 | calibration store | release 0.2 |
 
 Everything not built yet, and every row not met, stands in `signoff/pending` with its reason.
@@ -42,6 +43,7 @@ corners) and is never edited or wrapped here. Its last line is the verdict, and 
 | configuration | what it signs off |
 |---|---|
 | `signoff/sca_cell.toml` | the memory cell with its tracking-bandwidth and droop rows, and the primitive test cells |
+| `signoff/sca_chain.toml` | the eight-stage write chain with its interval, write-line and device-stress rows, the chain primitives and the mirror fault |
 | `signoff/sca16.toml` | the 16-cell channel against the locked short specification, run in CI |
 | `signoff/sca64.toml` | the 64-cell channel against the binding specification |
 | `signoff/sram8t.toml` | the calibration store |
@@ -54,6 +56,8 @@ The `*.limits.toml` files in `signoff/` are the locked specification, copied unc
 |---|---|
 | `icetap build cell --cap 100f --out build/cell` | memory cell: one GDS per cell in `build/cell/cells` and `sca_cell.spice` |
 | `icetap build prims --out build/prims` | primitive test cells |
+| `icetap build chain --out build/chain` | eight-stage write chain: one GDS per cell in `build/chain/cells` and `sca_chain8.spice` |
+| `python3 -m icetap.stress RUN_FOLDER` | device stress check on a testbench run that wrote `stress.raw` (`--figures` prints the figures only) |
 | `icetap merge DIR TOP OUT` | merges the per-cell files under one top cell |
 | `icetap check DIR --layout-only` | own layout rules (each per-cell GDS under 50 KB) |
 | `signoff sim signoff/voltage_plan.toml BENCH --schematic` | a voltage-plan study deck at the five corners |
@@ -61,10 +65,10 @@ The `*.limits.toml` files in `signoff/` are the locked specification, copied unc
 ## Layout
 
 ```
-icetap/      tech, netlist, gds, prims/, sca/, sizing, layout_rules, cli
+icetap/      tech, netlist, gds, prims/ (with the row router), sca/, sizing, stress, layout_rules, cli
 benches/     testbenches of signed-off rows
 study/       voltage-plan and review decks (signoff sim only)
 signoff/     configurations, the locked limits, pending
-tests/       pytest; cases/ holds own inputs, fixtures/ files taken from elsewhere
+tests/       pytest; cases/ holds own inputs, fixtures/ files taken from elsewhere, faults/ deliberate test bugs
 doc/         voltage plan, channel rules, design review, sign-off notes
 ```

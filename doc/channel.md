@@ -2,8 +2,8 @@
 
 The channel follows the plan: N memory cells on the input bus INB, written one after the
 other by a starved delay chain and read by charge transfer into Cf with INB clamped to VB.
-Only the memory cell is drawn so far. This note holds what the cell and the voltage plan fix
-for the parts that follow, so that each is built to it.
+The memory cell and an eight-stage write chain are drawn so far. This note holds what they
+and the voltage plan fix for the parts that follow, so that each is built to it.
 
 ## Memory cell
 
@@ -32,14 +32,62 @@ abutment. The substrate tie runs along the top edge on Metal1 (VSS).
 The cell measures 9.37 x 12.54 µm (117.5 µm², `signoff run signoff/sca_cell.toml`). Its sign-off (`signoff/sca_cell.toml`) gives a
 tracking bandwidth of 1401 MHz at slow_hot and a droop of 0.81 mV over t_hold at ff and 85 °C.
 
+## Write chain
+
+`sca_chain8` is the short chain that the interval rows are signed off on
+(`signoff/sca_chain.toml`). It holds the bias mirror, the head and eight stages, and a WEND
+buffer behind the last stage. Every cell is one row of devices drawn by the project's row
+router (`icetap/prims/row.py`), with Metal2 tracks in a channel above and below the row.
+
+| port | function |
+|---|---|
+| WSTART | its rising edge launches one write pulse |
+| WEND | the pulse leaving the last stage |
+| W0 to W7 | write lines, one per stage, high at about VC + VH |
+| ISTARVE | starve bias, 2.5 to 20 uA sunk into the block; it is the NMOS mirror's gate line |
+| VC, VH | write reference and boost reference |
+| VDD, VSS | supply and ground |
+
+**Stage.** Two current-starved inverters carry the pulse, so each edge of it sees one rising
+and one falling transition per stage. Both rails are starved: the mirror sinks ISTARVE in an
+NMOS diode whose gate line starves the pull-downs, and a 1:1 leg feeds a PMOS diode whose gate
+line VBP starves the pull-ups. Each starving device carries 12 times ISTARVE. The middle node
+drives the write driver through a small inverter, and the output carries a dummy inverter of
+the same size, so both nodes see the same gate load. The dummy's output, buffered, is the
+stage's TAP.
+
+**Head.** A rising WSTART makes a pulse seven inverter delays long that sets the run latch.
+The latch output, through two starved inverters that shape its edges like a stage's, is the
+pulse entering stage 0. A long, weak NMOS leaks the latch output to ground, so the latch
+comes up cleared and the chain idle. The TAP of stage 3 clears the latch, so the window is about five
+intervals at either end of the bias range. WSTART may fall again at any time after the edge.
+
+**Write driver.** `prims.write_driver` is bootstrapped from a PMOS boost capacitor in its own
+well (six fingers of 4 x 2 um, about 0.8 pF in accumulation). Its gate is the top plate T and
+its well the bottom plate B, so its oxide sees only T - B. An NMOS capacitor over the substrate
+was tried first, and at slow_cold its gate saw 1.65 V against the substrate with too little
+drive to form a channel. While P is low, T sits at VC through a PMOS whose well is T and B is
+at 0. When P rises, an NMOS from VDD lifts
+W towards VDD less a threshold, a PMOS with its well on T joins T to W, and then B is pulled
+to VH, which lifts T and W together to VC + VH less the charge they share with W's load. When
+P falls, B is pulled down at once and takes W down through the capacitor. The pull-down pair on
+W (cascode gate at VDD) conducts only once B is low, and the PMOS between T and W opens two
+inverter delays later. So no single device carries the boosted swing.
+
+Sizes were chosen on the extracted chain, where wiring is about half of each chain node's
+load (18 to 24 fF of wiring against about 20 fF of gates and drains). The schematic runs the
+same chain several times faster, so the mirror ratio must be chosen again whenever the stage
+layout changes.
+
 ## Rules for the parts not built yet
 
 - **Boost reference.** Every boosted node (write lines, read lines and the gate of Sin) is
   charged from the reference VH = 1.0 V, which does not follow VDD. VH is a reference pin
   of the channel until a regulator from VDD replaces it.
-- **Write line.** The write line rises to VC + VH over at least 1 ns. Its falling edge,
-  which takes the sample, has no such limit. The write window is therefore at least 4
-  intervals at 0.5 ns.
+- **Write line.** The plan asks for a rise over at least 1 ns. The drawn driver rises in two
+  steps, and the device stress check on the chain testbench judges the write switch with its
+  node starting at 0.1 V, which is the case the 1 ns rule was made for. The falling
+  (sampling) edge has its own row.
 - **Boosted line pull-down.** A boosted line is taken down through its boost capacitor
   first, and its cascoded pull-down pair conducts only below about 1.2 V, so that no
   device sees more than 1.32 V from drain to source at the slow corners.
