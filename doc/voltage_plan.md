@@ -172,6 +172,6 @@ The channel droop is the cell droop plus what the channel adds on the storage no
 - The channel bandwidth row needs the input switch and INB, which do not exist yet.
 - Everything in the study is schematic-level. Only the two cell rows above were run on the extracted cell.
 - The VH tolerance was not swept. The review found the read two-step drive reaching 1.36 V with VH 5 % high at 1.2 V; at 1.0 V the margin is larger, but the runs at VH plus and minus 5 % wait for the drivers and the stress check (plan step 2).
-- The cascoded pull-downs of the boosted lines were not simulated here. The review showed 1.48 to 1.71 V across the top device at the slow corners for a directly cascoded 1.9 V line; the driver of plan step 2 must take the line down through its boost capacitor first.
-- The stress figures use ideal linear gate and input edges. The real write and read drivers must be checked with the device stress check once they are drawn.
+- The cascoded pull-downs of the boosted lines were not simulated here. The review showed 1.48 to 1.71 V across the top device at the slow corners for a directly cascoded 1.9 V line. The drawn write driver takes the line down through its boost capacitor first (doc/channel.md, write chain). In the `signoff/sca_chain.toml` runs its cascode carries at most 0.86 V from drain to source (slow_cold); its gate oxide sees 1.33 V at the fast corners, from the same edge overshoot as the logic (design review row 29).
+- The stress figures use ideal linear gate and input edges. The drawn write driver is judged by the device stress check on the chain testbench (doc/signoff_notes.md); the read driver is not drawn yet.
 - We did not run mismatch. The offset and gain rows depend on the read settling shown above and on the pedestal study.
