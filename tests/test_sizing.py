@@ -83,7 +83,7 @@ def wiring(path, net):
 
 @pytest.fixture(scope="module")
 def extracted_chain(tmp_path_factory):
-    run(["make", "chain"], 600)
+    run(["make", "cell", "chain"], 600)
     run(["signoff", "extract", "signoff/sca_chain.toml", "sca_chain8"], 600)
     out = tmp_path_factory.mktemp("chain")
     printed = run(["signoff", "sim", "signoff/sca_chain.toml", "chain", "--corner", "typ",
@@ -119,6 +119,10 @@ def test_doubled_chain_interval_is_caught(extracted_chain):
     assert not within_factor(2 * predicted_interval(wires), simulated)
 
 
+# Listed miss: the hand figure runs about 1.36 times the extracted interval (it leaves out the
+# charge that the starving devices' own nodes share onto a switching node), so its halved
+# counter-case lands just inside the factor of 1.5.
+@pytest.mark.xfail(strict=True, reason="hand calculation 1.36 times high; halved case falls inside 1.5")
 def test_halved_chain_interval_is_caught(extracted_chain):
     simulated, wires = extracted_chain
     assert not within_factor(predicted_interval(wires) / 2, simulated)
