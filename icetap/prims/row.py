@@ -13,11 +13,11 @@ from icetap.prims.tie import TIE, ntap, ptap
 # Drops reach them on Metal1 (gate pads, single-finger stripes, ties) or on Metal3 (the
 # Metal2 drain strap of a multi-finger device, the ports of a smaller row cell), so no drop
 # ever touches a track of another net and the tracks pack by the left-edge rule alone.
-# A net that is needed in both channels, and every port, has a Metal3 column at the right
-# end of the row; ports leave the cell there at its bottom edge.
+# A net that is needed in both channels, and every port, has a Metal3 column near its own
+# pins, clear of every other Metal3; ports leave the cell on it at the cell's bottom edge.
 
 TRACK = tech.MX_A                 # Metal2 track width
-PITCH = 800                       # track pitch, wide enough to halve the coupling of 500
+PITCH = 800                       # track pitch
 TRACK_GAP = 500                   # end-to-end space of two tracks in one lane
 CLEARANCE = 450                   # row edge to the centre of the first track
 COLUMN_PITCH = 600
@@ -61,11 +61,10 @@ class Item:
 class Row:
     """Collects devices and smaller row cells, then places and routes them."""
 
-    def __init__(self, library, name, ports, wide=(), quiet=(), pitch=None):
+    def __init__(self, library, name, ports, wide=(), quiet=()):
         self.library = library
         self.wide = set(wide)                    # nets drawn on wide tracks
         self.quiet = set(quiet)                  # nets on lanes of their own, next to the row
-        self.pitch = pitch or PITCH
         self.name = name
         self.ports = list(ports)
         self.circuit = Circuit(name, ports)
@@ -230,9 +229,9 @@ class Row:
             centre, edge = {}, CLEARANCE - TRACK // 2
             for lane in sorted(widths):
                 if lane < quiet_lanes[side]:
-                    edge += QUIET_GAP - (self.pitch - TRACK) if lane == 0 else 0
+                    edge += QUIET_GAP - (PITCH - TRACK) if lane == 0 else 0
                 centre[lane] = edge + widths[lane] // 2
-                edge += widths[lane] + (QUIET_GAP if lane < quiet_lanes[side] else self.pitch - TRACK)
+                edge += widths[lane] + (QUIET_GAP if lane < quiet_lanes[side] else PITCH - TRACK)
             for net, (lane, low, high) in assignment.items():
                 y = ceiling + centre[lane] if side == "top" else floor - centre[lane]
                 half = (WIDE if net in self.wide else TRACK) // 2

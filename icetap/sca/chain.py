@@ -9,11 +9,6 @@ WINDOW_TAP = 3                # stage whose output ends the write pulse, about f
 STAGE_PORTS = ["DIN", "DOUT", "TAP", "W", "ISTARVE", "VBP", "VC", "VH", "VDD", "VSS"]
 
 
-def _inverter(row, a, y, wn=500, wp=1000, l=130):
-    row.nmos(y, a, "VSS", "VSS", wn, l)
-    row.pmos(y, a, "VDD", "VDD", wp, l)
-
-
 def stage(library):
     """One write address: two starved inverters and the write driver on the middle node.
 
