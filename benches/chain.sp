@@ -35,7 +35,6 @@ xc7 inb x7 vc rdb w7 r vss sca_cell
 .ic v(x4)={x_clear} v(x5)={x_clear} v(x6)={x_clear} v(x7)={x_clear}
 
 .control
-set wr_singlescale
 * FAST END
 tran 5p 16n
 write stress.raw

@@ -62,7 +62,7 @@ def droop(leakage, hold, c):
 # STARVED CHAIN
 # Cards sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp at tt: oxide thickness and gate overlap
 # (lov, as a drawn device sees it before extraction).
-NMOS_OXIDE = 2.2404e-9
+NMOS_OXIDE = OXIDE_THICKNESS
 PMOS_OXIDE = 1.9704e-9
 NMOS_OVERLAP = 2.9423e-8
 PMOS_OVERLAP = 2.5254e-8
