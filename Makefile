@@ -1,18 +1,44 @@
-PYTHON ?= python3
-ICETAP = $(PYTHON) -m icetap.cli
 CAP ?= 100f
 SOURCES = $(wildcard icetap/*.py icetap/*/*.py)
+CONFIGS = sca_cell sca_chain sca16
+TESTS = tests
+TOOLS = signoff ngspice magic netgen klayout
 
-.PHONY: all cell chain signoff test clean
+# PYTHON ENVIRONMENT
+# The base interpreter is taken before .venv/bin goes first on PATH, so that a half-made
+# environment is never used to make itself. Sign-off post scripts call python3 and find
+# the project through the same PATH.
+BASE_PYTHON := $(shell command -v python3)
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+STAMP = $(VENV)/installed
+ICETAP = $(PYTHON) -m icetap.cli
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all cell chain signoff test tools venv clean
 
 all: cell chain signoff
+
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	@test -n "$(BASE_PYTHON)" || { echo "make: python3 is not on PATH; icetap needs Python 3.11 or newer" >&2; exit 1; }
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+tools:
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH; the sign-off needs it (README, Tools)" >&2; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make: no IHP SG13G2 kit under PDK_ROOT ('$(PDK_ROOT)')" >&2; exit 1; }
 
 # LAYOUTS AND NETLISTS
 PRIMS = test_nmos_nf3 test_pmos_nf2 test_ring test_cmim_20f test_starved_inv test_mirror test_write_driver
 
 cell: build/cell/sca_cell.gds $(PRIMS:%=build/prims/%.gds)
 
-build/cell/sca_cell.spice: $(SOURCES)
+build/cell/sca_cell.spice: $(SOURCES) | $(STAMP)
 	$(ICETAP) build cell --cap $(CAP) --out build/cell
 
 build/cell/sca_cell.gds: build/cell/sca_cell.spice
@@ -21,29 +47,28 @@ build/cell/sca_cell.gds: build/cell/sca_cell.spice
 
 chain: build/chain/sca_chain8.gds $(PRIMS:%=build/prims/%.gds)
 
-build/chain/sca_chain8.spice: $(SOURCES)
+build/chain/sca_chain8.spice: $(SOURCES) | $(STAMP)
 	$(ICETAP) build chain --out build/chain
 
 build/chain/sca_chain8.gds: build/chain/sca_chain8.spice
 	$(ICETAP) merge build/chain/cells sca_chain8 $@
 	$(ICETAP) check build/chain --layout-only
 
-build/prims/test_nmos_nf3.spice: $(SOURCES)
+build/prims/test_nmos_nf3.spice: $(SOURCES) | $(STAMP)
 	$(ICETAP) build prims --out build/prims
 
 build/prims/%.gds: build/prims/test_nmos_nf3.spice
 	$(ICETAP) merge build/prims/cells $* $@
 
 # SIGN-OFF
-signoff: cell chain
-	signoff run signoff/sca_cell.toml
-	signoff run signoff/sca_chain.toml
-	signoff run signoff/sca16.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# Every configuration runs even when one before it fails, and the open list is printed last.
+signoff: cell chain | tools
+	@status=0; \
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: | $(STAMP) tools
+	$(PYTHON) -m pytest -q $(TESTS)
 
 clean:
 	rm -rf build

@@ -26,3 +26,4 @@ def test_fault_patch_applies_to_the_tree(tmp_path, config, patch):
 
 def test_every_listed_fault_is_found():
     assert ("sca_chain.toml", "tests/faults/mirror_ratio_halved.patch") in FAULTS
+    assert ("sca_cell.toml", "tests/faults/venv_setup_removed.patch") in FAULTS

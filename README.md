@@ -29,7 +29,24 @@ make          # build every layout and netlist, run the sign-off, print signoff/
 make test     # unit tests
 ```
 
-`.ci/run` does both from an empty HOME and installs the Python packages it needs.
+Both need only `python3` (3.11 or newer), `make`, `git` and the EDA tools below. On first use
+they make a virtual environment in `.venv` with icetap installed in editable mode and its test
+extra (klayout, sympy, numpy, pytest from PyPI), and reuse it until `pyproject.toml` changes.
+Every Python step of the Makefile runs through that environment. A missing EDA tool or kit
+stops `make` with a message that names it.
+
+After `make`, icetap runs from the environment:
+
+```
+.venv/bin/icetap build cell --cap 100f --out build/cell
+```
+
+or, with `source .venv/bin/activate`, as `icetap build cell ...`. `make test TESTS=tests/test_cli.py`
+runs part of the tests.
+
+`.ci/run` puts a new virtual environment without the project's packages first on PATH and runs
+the two commands from an empty HOME. `tests/fresh_machine.sh` runs `make test` (or other goals
+given to it) in a clean copy of the checkout through such an environment.
 
 ## Tools
 
