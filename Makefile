@@ -1,6 +1,6 @@
 CAP ?= 100f
 SOURCES = $(wildcard icetap/*.py icetap/*/*.py)
-CONFIGS = sca_cell sca_chain sca16
+CONFIGS = sca_cell sca_chain sca_write sca16
 TESTS = tests
 TOOLS = signoff ngspice magic netgen klayout
 

@@ -61,14 +61,18 @@ Findings
      - medium
      - A fault is listed once its row passes at every corner and waits in
        ``signoff/pending`` until then. Probed nets carry layout labels.
-     - Faults check of every sign-off run (steps 2 to 5 enter the faults).
+     - Faults check of every sign-off run: the mirror fault of ``signoff/sca_chain.toml``
+       and the input-plate fault of ``signoff/sca_write.toml``, each entered once its row
+       passed at every corner. Steps 4 and 5 enter the rest.
    * - 5
      - A pedestal taken from (Vin - VC) - (v(INB) - v(xi)) reads 0 in the input-plate copy if
        xi names the read-switch plate, or over 600 mV for a reason other than injection.
      - medium
      - Both plates of Ci are probed by name, and the pedestal is the change of their
        difference from just before wi falls to 2 ns after.
-     - Step 3: pedestal testbench and the input-plate fault.
+     - Pedestal testbench ``benches/pedestal.sp`` (v(inb) - v(x) of cells 0, 4 and 7), row
+       ``pedestal_spread`` and the fault ``write_switch_on_input_plate`` in
+       ``signoff/sca_write.toml``.
    * - 6
      - ``icetap spec --corners typ,slow,fast`` hands ``slow`` and ``fast`` to ``signoff sim``,
        which stops, and each call empties the last report.
@@ -275,8 +279,9 @@ Findings
        the boost capacitor's charge. Scaled from the extracted cell, the cell pole at
        slow_hot falls from 1401 MHz towards 1.28 GHz, under the cell's 1.3 GHz target.
      - medium
-     - Open. The bandwidth and pedestal benches must drive W from the driver, and the level
-       must be recovered (a larger boost capacitor, less load on W) or the switch widened.
+     - Open. The pedestal bench drives W from the drawn driver (1.59 to 1.63 V there), and the
+       bandwidth bench must do the same in step 5. The level must be recovered (a larger
+       boost capacitor, less load on W) or the switch widened.
      - Row ``write_high`` (``icetap`` pending row until it is met).
    * - 31
      - Switching stages disturb the shared bias lines, so the intervals grow along the chain

@@ -145,3 +145,227 @@ def test_gate_capacitance_refuses_bad_input(kind, w, l):
 def test_chain_interval_refuses_bad_input(values):
     with pytest.raises(ValueError):
         sizing.chain_interval(*values)
+
+
+# PEDESTAL, WORKED EXAMPLE OF THE THESIS
+# Development of Fast Sampling Transient Recorders with Custom ASICs, section 3.3.2 with Tables
+# A.1 and A.2. Section 3.3.2 does not give the write line's levels, so V_H = 5 V and V_L = 0
+# are taken from the 5 V swing of U = 5 V/300 ps and the 5 V to 0 ramp of section 2.5.2. V_T is
+# Table A.1's 0.72 V without body effect, because the thesis gives no body factor. The thesis
+# quotes 10 mV steps, so the tolerance is half a step.
+THESIS = {"oxide": 2.16e-3, "mobility": 4.63e-2, "threshold": 0.72, "width": 25e-6, "length": 0.8e-6,
+          "overlap": 8.5e-15, "sampling": 500e-15, "parasitic": 41e-15, "gate_high": 5.0, "gate_low": 0.0,
+          "reference": 2.5, "slew": 5 / 300e-12}
+THESIS_STEP = 5e-3
+
+
+def test_thesis_pedestal_worked_example():
+    pedestal = sizing.return_path_pedestal(**THESIS)
+    assert pedestal.total == pytest.approx(-0.130, abs=THESIS_STEP)
+    assert pedestal.injection == pytest.approx(-0.080, abs=THESIS_STEP)
+    assert pedestal.feedthrough == pytest.approx(-0.050, abs=THESIS_STEP)
+
+
+def test_thesis_gain_and_offset():
+    assert sizing.cell_gain(500e-15, 10.6e-15) == pytest.approx(0.979, abs=5e-4)
+    assert sizing.cell_offset(500e-15, 41e-15, -0.130) == pytest.approx(0.141, abs=5e-4)
+
+
+def test_finite_amplifier_gain_lowers_the_cell_gain():
+    ideal = sizing.cell_gain(500e-15, 10.6e-15)
+    assert sizing.cell_gain(500e-15, 10.6e-15, parasitic=41e-15, open_loop_gain=1e3) < ideal
+
+
+def test_signal_path_pedestal_follows_the_input():
+    values = dict(THESIS)
+    del values["reference"]
+    low, high = (sizing.signal_path_pedestal(source=level, **values) for level in (1.5, 3.5))
+    assert low.injection > high.injection > 0
+    assert high.feedthrough > low.feedthrough > 0
+
+
+# 10 mV either side of V_C + V_T = 3.22 V
+@pytest.mark.parametrize("name, value, fails", [("gate_high", 3.21, True), ("gate_high", 3.23, False),
+                                                ("gate_low", 3.23, True), ("gate_low", 3.21, False)])
+def test_pedestal_gate_limits(name, value, fails):
+    values = {**THESIS, name: value}
+    if fails:
+        with pytest.raises(ValueError, match=name):
+            sizing.return_path_pedestal(**values)
+    else:
+        assert sizing.return_path_pedestal(**values).total < 0
+
+
+@pytest.mark.parametrize("change, name", [({"gate_hight": 5.0}, "gate_hight"), ({"sampling": -500e-15}, "sampling"),
+                                          ({"parasitic": 0.0}, "parasitic"), ({"width": 0.0}, "width"),
+                                          ({"length": -0.8e-6}, "length"), ({"slew": 0.0}, "slew"),
+                                          ({"overlap": "8.5f"}, "overlap"), ({"threshold": None}, "threshold"),
+                                          ({"mobility": float("nan")}, "mobility"), ({"gate_high": 2.0}, "gate_high")])
+def test_pedestal_refuses_bad_input(change, name):
+    with pytest.raises(ValueError, match=name):
+        sizing.return_path_pedestal(**{**THESIS, **change})
+
+
+def test_pedestal_names_a_missing_input():
+    values = dict(THESIS)
+    del values["slew"]
+    with pytest.raises(ValueError, match="missing parameter 'slew'"):
+        sizing.return_path_pedestal(**values)
+
+
+@pytest.mark.parametrize("arguments, name", [((0.0, 10.6e-15), "sampling"), ((500e-15, -1e-15), "feedback"),
+                                             ((500e-15, "10.6f"), "feedback")])
+def test_cell_gain_refuses_bad_input(arguments, name):
+    with pytest.raises(ValueError, match=name):
+        sizing.cell_gain(*arguments)
+
+
+@pytest.mark.parametrize("arguments, name", [((500e-15, -41e-15, -0.13), "parasitic"),
+                                             ((500e-15, 41e-15, None), "pedestal")])
+def test_cell_offset_refuses_bad_input(arguments, name):
+    with pytest.raises(ValueError, match=name):
+        sizing.cell_offset(*arguments)
+
+
+# EXTRACTED STORAGE NODE
+NODE_CASE = ROOT / "tests" / "cases" / "sizing" / "storage_node.spice"
+
+
+def test_storage_node_coupling():
+    coupling = sizing.net_coupling(NODE_CASE, "X")
+    assert coupling["VSS"] == pytest.approx(1.5e-15)
+    assert coupling["INB"] == pytest.approx(0.75e-15)
+    assert coupling["W"] == pytest.approx(20e-18)
+    assert set(coupling) == {"INB", "RDB", "R", "VC", "VSS", "W"}
+
+
+def test_storage_node_capacitances():
+    # C_pi: wiring to VSS, VC and RDB (not INB or the gates) and both diffusions at VC
+    junctions = (sizing.junction_capacitance(0.5e-12, 3.6e-6, 1.5e-6, sizing.VC)
+                 + sizing.junction_capacitance(0.3e-12, 2.6e-6, 1e-6, sizing.VC))
+    node = sizing.storage_plate_pedestal(1.6, 5e9, NODE_CASE).node
+    assert node.parasitic == pytest.approx(1.85e-15 + junctions)
+    assert node.sampling == pytest.approx(sizing.mim_capacitance(8e-6, 8e-6) + 0.75e-15)
+
+
+def garbled(tmp_path, old, new):
+    text = NODE_CASE.read_text()
+    assert old in text
+    path = tmp_path / "storage_node.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, error, message", [
+    ("Cw2 VSS X__n0 1f\n", "Cw2 VSS X__n0 1q\n", ValueError, r"line 12: not a SPICE number: '1q'"),
+    ("Cw2 VSS X__n0 1f\n", "Cw2 VSS X__n0\n", ValueError, "line 12: wiring capacitor without two nodes and a value"),
+    ("ad=0.5p pd=3.6u ", "", ValueError, "line 5: device without ad"),
+    ("X__", "Y__", ValueError, "no wiring capacitance on X"),
+])
+def test_bad_extracted_netlist_fails(tmp_path, old, new, error, message):
+    with pytest.raises(error, match=message):
+        sizing.storage_plate_pedestal(1.6, 5e9, garbled(tmp_path, old, new))
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no extracted netlist"):
+        sizing.storage_plate_pedestal(1.6, 5e9, tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("text, value", [("0.51p", 0.51e-12), ("3.68u", 3.68e-6), ("9.95e-18", 9.95e-18),
+                                         ("15.1148", 15.1148), ("2q", None), ("", None)])
+def test_spice_number(text, value):
+    if value is None:
+        with pytest.raises(ValueError, match="not a SPICE number"):
+            sizing.spice_number(text)
+    else:
+        assert sizing.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("call", [lambda: sizing.switch_capacitances(0, 0.13e-6, True),
+                                  lambda: sizing.junction_capacitance(-0.5e-12, 3.7e-6, 1.5e-6, 0.7),
+                                  lambda: sizing.junction_capacitance(0.5e-12, 1e-6, 1.5e-6, 0.7),
+                                  lambda: sizing.junction_capacitance(0.5e-12, 3.7e-6, 1.5e-6, -0.1)])
+def test_device_capacitances_refuse_bad_input(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+# PEDESTAL AGAINST THE BENCH
+# The middle cell's pedestal at mid-range input on the extracted cell and write chain, and the
+# write line's high level and slew that the same run measures.
+EXTRACTED_CELL = ROOT / "build" / "extracted" / "sca_cell.spice"
+
+
+def figure(printed, name):
+    match = re.search(rf"\b{name}=([-+0-9.eE]+)", printed)
+    assert match, f"no {name} in the output of signoff sim:\n{printed}"
+    return float(match.group(1))
+
+
+@pytest.fixture(scope="module")
+def pedestal_bench(tmp_path_factory):
+    run(["make", "cell", "chain"], 600)
+    run(["signoff", "extract", "signoff/sca_write.toml", "sca_cell"], 600)
+    out = tmp_path_factory.mktemp("pedestal")
+    printed = run(["signoff", "sim", "signoff/sca_write.toml", "pedestal", "--corner", "typ", "--samples", "0",
+                   "--at", "levels=1", "--out", str(out)], 1200, judged=True)
+    return {name: figure(printed, name) for name in ("pedestal_mid_mv", "w_high_v", "w_slew_v_per_ns")}
+
+
+def predicted_pedestal_mv(bench):
+    pedestal = sizing.storage_plate_pedestal(bench["w_high_v"], bench["w_slew_v_per_ns"] * 1e9, EXTRACTED_CELL)
+    return pedestal.across_change * 1e3
+
+
+def test_pedestal_matches_bench(pedestal_bench):
+    assert within_factor(predicted_pedestal_mv(pedestal_bench), pedestal_bench["pedestal_mid_mv"])
+
+
+@pytest.mark.parametrize("scale", [2, 0.5, -1])
+def test_scaled_or_flipped_pedestal_is_caught(pedestal_bench, scale):
+    assert not within_factor(scale * predicted_pedestal_mv(pedestal_bench), pedestal_bench["pedestal_mid_mv"])
+
+
+@pytest.mark.parametrize("predicted, simulated, agrees", [(1.49, 1, True), (1.51, 1, False), (1, 1.49, True),
+                                                          (1, 1.51, False), (-1, 1, False)])
+def test_factor_limits(predicted, simulated, agrees):
+    assert within_factor(predicted, simulated) == agrees
+
+
+# INPUT-PLATE STUDY
+# study/input_plate.sp drives both topologies with the write line's typ ramp, which the
+# prediction takes from the deck.
+STUDY = ROOT / "study" / "input_plate.sp"
+
+
+@pytest.fixture(scope="module")
+def input_plate_study():
+    printed = run(["signoff", "sim", "signoff/voltage_plan.toml", "input_plate", "--schematic", "--corner", "typ",
+                   "--samples", "0"], 300, judged=True)
+    ramp = re.search(r"whigh=([0-9.eE+-]+) wslew=([0-9.eE+-]+)", STUDY.read_text())
+    assert ramp, f"no whigh and wslew in {STUDY}"
+    figures = {name: figure(printed, name) for name in ("spread_mv", "storage_mv_3")}
+    return figures, float(ramp.group(1)), float(ramp.group(2))
+
+
+def test_input_plate_spread_matches_study(input_plate_study):
+    figures, high, slew = input_plate_study
+    assert within_factor(sizing.input_plate_spread(high, slew) * 1e3, figures["spread_mv"])
+
+
+@pytest.mark.parametrize("scale", [2, 0.5])
+def test_scaled_input_plate_spread_is_caught(input_plate_study, scale):
+    figures, high, slew = input_plate_study
+    assert not within_factor(scale * sizing.input_plate_spread(high, slew) * 1e3, figures["spread_mv"])
+
+
+def test_schematic_storage_plate_matches_study(input_plate_study):
+    figures, high, slew = input_plate_study
+    assert within_factor(sizing.storage_plate_pedestal(high, slew).across_change * 1e3, figures["storage_mv_3"])
+
+
+def test_input_plate_spread_ignores_level_order():
+    forward = sizing.input_plate_spread(1.617, 5.19e9, (0.3, 0.6, 0.9))
+    assert sizing.input_plate_spread(1.617, 5.19e9, (0.9, 0.6, 0.3)) == pytest.approx(forward)
+    assert forward > 0

@@ -15,6 +15,7 @@ layers, with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim` at 1.2 V. A calibrati
 | primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack, starved inverter, bias mirror, bootstrapped write-line driver |
 | memory cell `sca_cell` | drawn, DRC and LVS clean, signed off with its own rows |
 | write chain `sca_chain8` | eight stages with head and mirror, drawn, DRC and LVS clean, own rows in `signoff/sca_chain.toml` |
+| write path | eight memory cells written by the chain, pedestal rows and the input-plate fault in `signoff/sca_write.toml`, signed off |
 | bus switches, read drivers, channel at 16 and 64 cells | not built |
 | calibration store | release 0.2 |
 
@@ -61,6 +62,7 @@ corners) and is never edited or wrapped here. Its last line is the verdict, and 
 |---|---|
 | `signoff/sca_cell.toml` | the memory cell with its tracking-bandwidth and droop rows, and the primitive test cells |
 | `signoff/sca_chain.toml` | the eight-stage write chain with its interval, write-line and device-stress rows, the chain primitives and the mirror fault |
+| `signoff/sca_write.toml` | eight memory cells written by the eight-stage chain: pedestal spread over the input range at five corners, pedestal mismatch, the input-plate fault |
 | `signoff/sca16.toml` | the 16-cell channel against the locked short specification, run in CI |
 | `signoff/sca64.toml` | the 64-cell channel against the binding specification |
 | `signoff/sram8t.toml` | the calibration store |
@@ -84,7 +86,7 @@ The `*.limits.toml` files in `signoff/` are the locked specification, copied unc
 ```
 icetap/      tech, netlist, gds, prims/ (with the row router), sca/, sizing, stress, layout_rules, cli
 benches/     testbenches of signed-off rows
-study/       voltage-plan and review decks (signoff sim only)
+study/       voltage-plan, review and pedestal study decks (signoff sim only)
 signoff/     configurations, the locked limits, pending
 tests/       pytest; cases/ holds own inputs, fixtures/ files taken from elsewhere, faults/ deliberate test bugs
 doc/         voltage plan, channel rules, design review, sign-off notes

@@ -79,6 +79,19 @@ load (18 to 24 fF of wiring against about 20 fF of gates and drains). The schema
 same chain several times faster, so the mirror ratio must be chosen again whenever the stage
 layout changes.
 
+## Write path and pedestal
+
+`signoff/sca_write.toml` signs off the memory cell with its real write driver. Eight
+extracted cells share one input bus and are written by the extracted eight-stage chain, so
+cells 0, 4 and 7 stand for the first, middle and last cell of a channel. The write switch
+opens with both terminals at VC, so its own pedestal (about 10 to 13 mV, the node pulled
+down) does not follow the input. What does follow the input is the kick of the cells written
+after a cell. They start at their cleared level VR + vin - VB and are pulled to VC while the
+cell's switch opens. With a 150 Ω stand-in for Sin and INB the spread over the input range
+is at most 1.53 mV (fast_hot) against the specification's 2 mV, and the cell-to-cell
+standard deviation of the pedestal is under 0.07 mV. `doc/signoff_notes.md` holds the
+figures.
+
 ## Rules for the parts not built yet
 
 - **Boost reference.** Every boosted node (write lines, read lines and the gate of Sin) is
@@ -94,6 +107,9 @@ layout changes.
 - **Armed wait.** Sin's boost is refreshed while SIN_EN is high, so the wait between
   SIN_EN and WSTART has no bound. Without refresh a 1 pF boost capacitor loses 100 mV in
   25 µs at fast_hot.
+- **Input kick.** Sin and the INB wiring together may have at most 150 Ω when on. The
+  pedestal spread of a cell is set by the kick of the cells switched on after it, through
+  that resistance, and at 150 Ω it uses 1.53 mV of the 2 mV row at fast_hot.
 - **Clear before each pass.** Every cell is cleared before a pass (SBUS_EN, RST and every R
   asserted, then released before SIN_EN rises). Without it the old contents of the cells
   being switched on move a tracking cell's sample by up to 9.1 mV.

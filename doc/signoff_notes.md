@@ -64,3 +64,69 @@ The largest write-switch gate-to-node voltage, read from the same runs' `stress.
 at fast_hot for the cells whose node starts at 0.1 V, so the fast rise keeps the write switch
 well inside the stress rule. With mismatch (ten samples at typ) the interval at istarve_min
 ranges from 1.018 to 1.293 ns and DTNL from 3.4 to 11.1 % against the 3 % stretch row.
+
+## Write path, signoff/sca_write.toml
+
+The configuration signs off the memory cell with its real write driver. Eight extracted
+memory cells share one input bus and are written by the extracted eight-stage chain, as the
+first eight cells of a channel would be. `benches/pedestal.sp` holds the bus at a DC input
+through rsource and 150 Ω (a stand-in for Sin and the INB wiring), starts every cell at its
+cleared level and runs the chain at istarve_max. The pedestal is the change of
+v(inb) - v(x) from the instant the cell's write line falls through 95 % of its high level to
+2 ns later, at seven inputs from vin_lo to vin_hi, on cells 0, 4 and 7.
+
+`signoff run signoff/sca_write.toml` on this 8-core machine ended SIGNOFF PASS in 8 min 21 s
+(48 core-minutes). DRC, LVS and extraction of the cell and the chain took 28 s, the spec
+check 266 s and the input-plate fault 234 s. We have not run it on a 2-core machine.
+
+| corner | spread, worst cell | first | middle | last | pedestal, middle cell at 0.6 V | W high | W fall slew | run time |
+|---|---|---|---|---|---|---|---|---|
+| typ | 1.22 mV | 1.22 | 0.74 | 0.01 | 11.41 mV | 1.617 V | 5.19 V/ns | 182 s |
+| slow_cold | 0.88 mV | 0.88 | 0.31 | 0.01 | 10.03 mV | 1.592 V | 3.38 V/ns | 196 s |
+| slow_hot | 0.85 mV | 0.85 | 0.18 | 0.01 | 10.09 mV | 1.616 V | 3.31 V/ns | 258 s |
+| fast_cold | 1.52 mV | 1.52 | 1.23 | 0.10 | 13.10 mV | 1.617 V | 7.76 V/ns | 175 s |
+| fast_hot | 1.53 mV | 1.53 | 0.93 | 0.01 | 13.00 mV | 1.634 V | 6.66 V/ns | 170 s |
+
+The row pedestal_spread (at most 2 mV, the specification's limit) is met at every corner with
+0.47 mV to spare at fast_hot. Run times are the bench's own `run_time_s` for seven levels on
+one core while the other runs of the check shared the machine.
+
+The spread comes from the cells written after the probed one, not from the probed switch.
+Each later cell starts at VR + vin - VB and is pulled to VC when its write line rises, so it
+kicks INB by an amount set by the input while the probed switch opens. The last cell has no
+later cell and shows 0.01 mV. The typ deck run by hand with every node starting at VC gives
+11.43 mV at all seven levels (spread under 0.1 µV). In the channel the kick grows with the
+resistance of Sin and INB and with the number of cells switched on within a fall, so the
+channel row must be run again once Sin exists.
+
+Mismatch (row pedestal_sigma, 10 fixed-seed samples, middle cell at 0.6 V, `levels = 1`,
+about 28 s a sample): the standard deviation of the pedestal over the samples is 0.047 mV at
+typ, 0.038 mV at slow_cold and 0.069 mV at fast_hot, against our own limit of 1.5 mV.
+
+The input-plate fault (`tests/faults/write_switch_on_input_plate.patch`) moves the write
+switch between INB and X and puts the other plate of Ci on VC, in the schematic and the
+layout. Run by hand at all five corners (`signoff sim signoff/sca_write.toml pedestal
+--samples 0` in a patched copy), its spread is 3.63 to 6.35 mV, so the row fails at every
+corner, and the sign-off run's faults check catches it.
+
+### Second route to the pedestal
+
+`study/pedestal_charge.sp` repeats the bench at 0.6 V with cell 4 drawn out as its three
+devices and a 0 V source in the write switch's drain. The charge that the switch delivers
+to X from the 95 % instant to 2 ns later is integrated from that current and divided by the
+node capacitance, which an AC run at the operating point gives (1 A at 1 MHz into x4 with
+INB held). The explicit switches carry the drawn diffusions and pre_layout=0, as the
+extracted cell does. At typ:
+
+| run | node capacitance | charge | pedestal by charge | pedestal from v(inb) - v(x) |
+|---|---|---|---|---|
+| `signoff sim signoff/sca_write.toml charge --corner typ --samples 0` (extracted chain and cells, cell 4 by its devices) | 102.1 fF | 1.151 fC | 11.28 mV | 11.48 mV |
+| the same with `--schematic` | 102.1 fF | 1.282 fC | 12.56 mV | 12.82 mV |
+| pedestal bench, typ, middle cell at 0.6 V | | | | 11.41 mV |
+
+The charge route gives 11.28 mV against the bench's 11.41 mV (1.1 % apart). With
+`--schematic` (schematic chain, whose write line falls at 31.5 V/ns, and schematic cells) the
+same deck gives 12.56 mV by charge and 12.82 mV directly. An earlier version of the deck that
+left cell 4's switches at the kit's schematic default pre_layout=1 gave 14.28 mV by charge and
+14.57 mV directly on the extracted chain, because that default adds 9 nm to the overlap
+length lov.

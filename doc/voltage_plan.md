@@ -167,6 +167,49 @@ The channel droop is the cell droop plus what the channel adds on the storage no
 
 `icetap/sizing.py` holds the threshold with body effect, the triode on-resistance, the cell pole and kT/C in sympy. The oxide capacitance and the body factor come from toxo and nsubo of the PSP card. The PSP card has no threshold voltage or effective mobility, so both are fitted to the gate-drive sweep of `study/ron.sp` at typ (0.514 V and 0.0166 m²/Vs). `tests/test_sizing.py` compares the predicted cell pole at typ (W = 1 µm, 104 fF) with `signoff sim signoff/voltage_plan.toml cellbw --schematic --corner typ`. The prediction is 1.95 GHz against 1.85 GHz simulated, within the test's 25 % tolerance, and the doubled prediction fails it. kT/C for 100 fF at 85 °C is 222 µV.
 
+### Pedestal
+
+The write switch opens with both of its terminals at VC, so we take the pedestal from "Development of Fast Sampling Transient Recorders with Custom ASICs", section 3.3.2, eqs. 3.2 and 3.3. The injection term is the channel charge under a gate that falls at a finite slew U (the erf form), and the feedthrough term is the overlap's share of the gate's fall from VC + VT to 0. The thesis's V_pwi is negative for an NMOS switch. The pedestal bench prints the change of v(inb) - v(x), which is -V_pwi. The bench opens its window when W has fallen to 95 % of its high level, so `storage_plate_pedestal` subtracts the error that the switch has built up by then (Appendix B, eq. B.7).
+
+`return_path_pedestal` gives the thesis's worked example (-130 mV, of which -80 mV injection and -50 mV feedthrough) from Tables A.1 and A.2 to within 1 mV. Section 3.3.2 does not state the write line's levels, so the test takes V_H = 5 V and V_L = 0 from the 5 V swing of U = 5 V/300 ps, and V_T = 0.72 V from Table A.1 without body effect. `cell_gain` and `cell_offset` hold eqs. 3.10 and 3.11, which reduce to eqs. 3.12 and 3.13 by default, and they give the thesis's 0.979 and 141 mV.
+
+For our cell the threshold is the fitted VT0 with body effect at VC (0.553 V), and the mobility is the fitted 0.0166 m²/Vs. The overlap and the gate-to-channel capacitance follow the PSP geometry of the card rather than the drawn gate. The overlap is lov on the CV width plus the outer fringe cfrw, and the channel length for charge is L - 2 lap + dlq. The extractor writes pre_layout=0, which makes lov 20.4 nm and the channel length 37 nm. C_pi and the wiring terms come from `build/extracted/sca_cell.spice` (`signoff extract signoff/sca_write.toml sca_cell`).
+
+| extracted cell at typ | value |
+|---|---|
+| C_i, MIM unit and wiring from X to INB | 100.7 fF |
+| C_pi, wiring from X to VSS, VC and RDB (1.92 fF) and the two diffusions on X (0.82 fF) | 2.73 fF |
+| C_w, overlap (0.48 fF), outer fringe (0.30 fF) and wiring from X to W (0.02 fF) | 0.79 fF |
+| C_o, gate to channel | 0.87 fF |
+| C_tot, eq. 3.3 | 104.7 fF |
+| injection, 3.79 mV from eq. 3.2 less 0.89 mV before the window | 2.91 mV |
+| feedthrough | 9.48 mV |
+| predicted pedestal | 12.39 mV |
+| pedestal_mid_mv of the bench | 11.41 mV |
+
+The bench figure, the write line's high level (1.617 V) and its falling slew (5.19 V/ns) come from `signoff sim signoff/sca_write.toml pedestal --corner typ --samples 0 --at levels=1`. The prediction comes from `.venv/bin/python -c "from icetap import sizing; print(sizing.storage_plate_pedestal(1.6166, 5.188e9, 'build/extracted/sca_cell.spice'))"`. It is 1.09 times the bench figure. `tests/test_sizing.py` holds it to a factor of 1.5, and its doubled, halved and sign-flipped counter-cases fall outside that factor.
+
+If the write switch sat between the input and the storage plate (the thesis's Figure 2.3(a)), the pedestal would follow the input. We predict that case with eq. 2.5 of section 2.5.2, with the erf injection of Appendix B in place of its alpha term, because our gate falls neither fast nor slow (erf argument about 0.6). The threshold and the overdrive are taken at V_in. The injection falls and the feedthrough rises with V_in, so the two mostly cancel. `study/input_plate.sp` holds seven such cells at schematic level (input through rsource + 150 Ω, read switch drain on X) next to seven `memcell` instances with the switch on the storage-node plate. Both are driven by a linear ramp with the typ bench's high level and slew.
+
+| input | 0.3 V | 0.4 V | 0.5 V | 0.6 V | 0.7 V | 0.8 V | 0.9 V | spread |
+|---|---|---|---|---|---|---|---|---|
+| predicted, mV | 14.94 | 15.55 | 15.97 | 16.16 | 16.11 | 15.80 | 15.29 | 1.22 |
+| study at typ, mV | 15.99 | 16.36 | 16.50 | 16.42 | 16.12 | 15.65 | 15.08 | 1.42 |
+
+The predicted spread comes from `sizing.input_plate_spread(1.617, 5.19e9)` and is 0.86 times the study's. The study at every corner, `signoff sim signoff/voltage_plan.toml input_plate --schematic --samples 0`, keeps the typ ramp:
+
+| corner | input plate, spread | storage-node plate, pedestal | storage-node plate, spread |
+|---|---|---|---|
+| typ | 1.42 mV | 14.29 mV | 0.05 µV |
+| slow_cold | 1.74 mV | 12.87 mV | 0.01 µV |
+| slow_hot | 1.47 mV | 12.67 mV | 0.01 µV |
+| fast_cold | 1.36 mV | 16.34 mV | 0.04 µV |
+| fast_hot | 1.06 mV | 15.96 mV | 0.07 µV |
+
+The schematic cell on the storage-node plate has no spread of its own. Its predicted pedestal at typ is 16.1 mV against 14.3 mV in the study. The extracted bench at seven levels (`signoff sim signoff/sca_write.toml pedestal --corner typ --samples 0`) gives a spread of 0.74 mV for the middle cell, 1.22 mV for the first and 0.01 mV for the last. That spread comes from the cells written after the probed one. Each starts at the cleared level VR + vin - VB and is pulled to VC when its write line rises, which kicks INB by an amount set by the input while the probed switch opens. The same deck with every node starting at VC (the typ run's `run.sp` with x_start = vc, run by hand in ngspice) gives 11.43 mV at every level and a spread under 0.1 µV.
+
+The model leaves out the depletion of the overlap region while the gate is below the node, the quantum-mechanical correction of the channel charge, the 200 Ω in series with the input-plate switch and the read switch's gate coupling.
+
 ## Not covered
 
 - The channel bandwidth row needs the input switch and INB, which do not exist yet.
