@@ -1,6 +1,6 @@
 CAP ?= 100f
 SOURCES = $(wildcard icetap/*.py icetap/*/*.py)
-CONFIGS = sca_cell sca_chain sca_write sca16
+CONFIGS = sca_cell sca_chain sca_write sca_row sca16
 TESTS = tests
 TOOLS = signoff ngspice magic netgen klayout
 
@@ -15,9 +15,9 @@ STAMP = $(VENV)/installed
 ICETAP = $(PYTHON) -m icetap.cli
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cell chain signoff test tools venv clean
+.PHONY: all cell chain row signoff test tools venv clean
 
-all: cell chain signoff
+all: cell chain row signoff
 
 venv: $(STAMP)
 
@@ -34,7 +34,7 @@ tools:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make: no IHP SG13G2 kit under PDK_ROOT ('$(PDK_ROOT)')" >&2; exit 1; }
 
 # LAYOUTS AND NETLISTS
-PRIMS = test_nmos_nf3 test_pmos_nf2 test_ring test_cmim_20f test_starved_inv test_mirror test_write_driver
+PRIMS = test_nmos_nf3 test_pmos_nf2 test_ring test_cmim_20f test_cmim_row4 test_starved_inv test_mirror test_write_driver test_tgate
 
 cell: build/cell/sca_cell.gds $(PRIMS:%=build/prims/%.gds)
 
@@ -54,6 +54,20 @@ build/chain/sca_chain8.gds: build/chain/sca_chain8.spice
 	$(ICETAP) merge build/chain/cells sca_chain8 $@
 	$(ICETAP) check build/chain --layout-only
 
+ROW_CELLS ?= 16
+ROW = sca_row$(ROW_CELLS)
+
+# The layout check is the row target's own step, so that a faulted copy can merge its GDS
+# and then be checked.
+row: build/row/$(ROW).gds $(PRIMS:%=build/prims/%.gds)
+	$(ICETAP) check build/row --layout-only
+
+build/row/$(ROW).spice: $(SOURCES) | $(STAMP)
+	$(ICETAP) build row --cells $(ROW_CELLS) --cap $(CAP) --out build/row
+
+build/row/$(ROW).gds: build/row/$(ROW).spice
+	$(ICETAP) merge build/row/cells $(ROW) $@
+
 build/prims/test_nmos_nf3.spice: $(SOURCES) | $(STAMP)
 	$(ICETAP) build prims --out build/prims
 
@@ -62,7 +76,7 @@ build/prims/%.gds: build/prims/test_nmos_nf3.spice
 
 # SIGN-OFF
 # Every configuration runs even when one before it fails, and the open list is printed last.
-signoff: cell chain | tools
+signoff: cell chain row | tools
 	@status=0; \
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

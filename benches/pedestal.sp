@@ -15,6 +15,9 @@ pedestal of the storage node: write switch opened by its own driver, seven input
 .param vin={vin_lo + (vin_hi - vin_lo) * level / 6}
 .param x_start={vr + vin - vb}
 .param rsin=150
+* The last write line falls at about 6.6 ns at the fast corners, 8.2 ns at typ and 11.9 ns at
+* the slow ones, so each run stops 2 ns after it with some room.
+.param stop={vdd < 1.1 ? 15n : vdd < 1.25 ? 12.5n : 10n}
 * reltol=3e-4 moves a pedestal by about 0.05 mV from a 1e-4 run at half the time
 .options rshunt=1e12 reltol=3e-4
 
@@ -28,6 +31,7 @@ rsrc src inb {rsource + rsin}
 vr r 0 0
 ist vdd istarve {istarve_max}
 vlevels level_count 0 {levels}
+vstop stop_time 0 {stop}
 vstart wstart 0 pwl(0 0 1n 0 1.2n {vdd} 2.2n {vdd} 2.4n 0)
 
 * DUT
@@ -52,6 +56,7 @@ let slews = vector(3)
 
 * LEVELS
 let runs = @vlevels[dc]
+let stop_at = @vstop[dc]
 let level = 0
 let last = 6
 if runs < 1.5
@@ -62,7 +67,7 @@ while level <= last
   alterparam level = $&level
   reset
   save v(inb) v(x0) v(x4) v(x7) v(w0) v(w4) v(w7)
-  tran 20p 15n
+  tran 20p $&stop_at
   let index = 0
   foreach k $cells
     let high = vecmax(v(w$k))

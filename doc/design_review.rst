@@ -108,7 +108,8 @@ Findings
      - Contact rows in rings, ties and wide devices are arrays of a one-contact cell. The size
        check runs on the 64-cell build.
      - Contact arrays in ``icetap/prims``, ``tests/test_layout_rules.py`` (50 KB per cell
-       file), step 5: the check on the 64-cell build.
+       file), ``tests/test_row.py`` (every cell file of the 64-cell row under 50 KB; its ring
+       file is about 1 KB), step 5: the check on the 64-cell channel.
    * - 10
      - Noise taken from repeated reads of one held cell is near 0, because the held sample is
        frozen and a transient adds no device noise. kT/C is 204 to 222 µV.

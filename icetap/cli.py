@@ -44,14 +44,33 @@ def build_chain(capacitance):
     return library, {top.name: top}
 
 
-BLOCKS = {"cell": build_cell, "prims": build_prims, "chain": build_chain}
+def build_row(capacitance, cells):
+    from icetap.sca.row import row
+    library = Library()
+    top = row(library, cells, 100e-15 if capacitance is None else capacitance)
+    return library, {top.name: top}
+
+
+BLOCKS = {"cell": build_cell, "prims": build_prims, "chain": build_chain, "row": build_row}
+
+
+def parse_cells(text):
+    from icetap.sca.row import LARGEST_ROW, SMALLEST_ROW
+    if not re.fullmatch(r"\s*[0-9]+\s*", text) or not SMALLEST_ROW <= int(text) <= LARGEST_ROW:
+        raise argparse.ArgumentTypeError(f"cells {text!r} is not a whole number from {SMALLEST_ROW} to {LARGEST_ROW}")
+    return int(text)
 
 
 def build(args):
     # Everything is drawn in memory and written to a scratch folder first, so a failed
     # build leaves the last good one in place.
+    if args.cells is not None and args.block != "row":
+        sys.exit(f"icetap build: --cells is for the row, not the {args.block}")
     try:
-        library, tops = BLOCKS[args.block](args.cap)
+        if args.block == "row":
+            library, tops = build_row(args.cap, 16 if args.cells is None else args.cells)
+        else:
+            library, tops = BLOCKS[args.block](args.cap)
     except ValueError as error:
         sys.exit(f"icetap build: {error}")
     out = Path(args.out)
@@ -100,6 +119,7 @@ def main(argv=None):
     p = commands.add_parser("build", help="draw a block: one GDS per cell and its netlist")
     p.add_argument("block", choices=sorted(BLOCKS))
     p.add_argument("--cap", type=parse_capacitance, help="storage capacitance of the cell, 100f if not given")
+    p.add_argument("--cells", type=parse_cells, help="memory cells in the row, 16 if not given")
     p.add_argument("--out", required=True)
     p.set_defaults(run=build)
 

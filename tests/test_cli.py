@@ -29,6 +29,7 @@ def snapshot(folder):
 def good_build(tmp_path_factory):
     out = tmp_path_factory.mktemp("good") / "cell"
     assert run("build", "cell", "--out", out) == 0
+    assert run("merge", out / "cells", "sca_cell", out / "sca_cell.gds") == 0
     return out
 
 
@@ -73,6 +74,7 @@ def test_chain_builds_every_cell_under_the_size_limit(tmp_path):
     assert {"sca_chain8", "chain_stage", "chain_head", "write_driver", "starved_inv"} <= names
     assert ".subckt sca_chain8 WSTART WEND W0 W1 W2 W3 W4 W5 W6 W7 ISTARVE VC VH VDD VSS" in (
         out / "sca_chain8.spice").read_text()
+    assert run("merge", out / "cells", "sca_chain8", out / "sca_chain8.gds") == 0
     assert run("check", out, "--layout-only") == 0
 
 

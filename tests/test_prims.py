@@ -141,3 +141,68 @@ def test_mirror_refuses_a_ratio_that_is_not_positive(ratio):
 
     with pytest.raises(ValueError):
         mirror(Library(), ratio)
+
+
+# TRANSMISSION GATE
+def _devices(circuit):
+    return {device.model: device for device in circuit.devices}
+
+
+@pytest.mark.parametrize("w_n, w_p, fingers_n, fingers_p", [
+    (2000, 4000, 1, 2),
+    (300, 300, 1, 1),
+    (2010, 2000, 2, 1),
+    (1000, 10000, 1, 5),
+])
+def test_tgate_devices(w_n, w_p, fingers_n, fingers_p):
+    from icetap import tech
+    from icetap.prims.tgate import tgate
+
+    circuit = tgate(Library(), w_n, w_p).circuit
+    devices = _devices(circuit)
+
+    assert circuit.ports == ["A", "B", "EN", "ENB", "VDD", "VSS"]
+    assert len(circuit.devices) == 2 and set(devices) == {tech.NMOS, tech.PMOS}
+    for model, gate, body, w, fingers in ((tech.NMOS, "EN", "VSS", w_n, fingers_n),
+                                          (tech.PMOS, "ENB", "VDD", w_p, fingers_p)):
+        drain, g, source, b = devices[model].nets
+        assert {drain, source} == {"A", "B"}
+        assert (g, b) == (gate, body)
+        assert devices[model].params["w"] == pytest.approx(w * 1e-9)
+        assert devices[model].params["l"] == pytest.approx(130e-9)
+        assert devices[model].params["ng"] == fingers
+
+
+def test_tgate_test_cell_files_and_labels(tmp_path):
+    from icetap.cli import build_prims
+
+    library, tops = build_prims(None)
+    files = gds.write_cells(library.layout, tmp_path / "cells")
+    merged = gds.merge(files, "test_tgate", tmp_path / "test_tgate.gds")
+    for path in files + [merged]:
+        assert path.stat().st_size < CELL_FILE_LIMIT, path.name
+
+    layout = db.Layout()
+    layout.read(str(merged))
+    top = layout.cell("test_tgate")
+    labels = {shape.text.string for index in layout.layer_indexes()
+              for shape in top.shapes(index).each() if shape.is_text()}
+    assert labels == {"A", "B", "EN", "ENB", "VDD", "VSS"}
+    assert tops["test_tgate"].circuit.ports == ["A", "B", "EN", "ENB", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("sizes, parameter", [
+    ({"w_n": 295, "w_p": 4000}, "w_n"),
+    ({"w_n": 2000, "w_p": 295}, "w_p"),
+    ({"w_n": 2000, "w_p": 4000, "l": 125}, "l"),
+    ({"w_n": "2000", "w_p": 4000}, "w_n"),
+    ({"w_n": 2000, "w_p": None}, "w_p"),
+    ({"w_n": float("nan"), "w_p": 4000}, "w_n"),
+    ({"w_n": 2000, "w_p": float("inf")}, "w_p"),
+    ({"w_n": True, "w_p": 4000}, "w_n"),
+])
+def test_tgate_refuses_bad_sizes(sizes, parameter):
+    from icetap.prims.tgate import tgate
+
+    with pytest.raises(ValueError, match=rf"tgate: {parameter}\b"):
+        tgate(Library(), **sizes)

@@ -26,6 +26,7 @@ class Prim:
     cell: db.Cell
     circuit: Circuit
     ports: list = field(default_factory=list)
+    abutment: db.Box = None           # footprint for the tiler, the bbox if not given
 
     @property
     def name(self):
@@ -39,6 +40,9 @@ class Prim:
 
     def bbox(self):
         return self.cell.bbox()
+
+    def footprint(self):
+        return self.abutment if self.abutment is not None else self.cell.bbox()
 
 
 class Library:
@@ -89,8 +93,8 @@ class Canvas:
                                           db.Vector(pitch_x, 0), db.Vector(0, pitch_y),
                                           columns, rows))
 
-    def prim(self, circuit):
-        return Prim(self.cell, circuit, self.ports)
+    def prim(self, circuit, abutment=None):
+        return Prim(self.cell, circuit, self.ports, abutment)
 
 
 # ONE-CUT CELLS

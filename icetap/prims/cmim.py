@@ -1,5 +1,7 @@
 import math
 
+import klayout.db as db
+
 from icetap import tech
 from icetap.netlist import Circuit
 from icetap.prims import Canvas, cut_row
@@ -49,6 +51,91 @@ def cmim_unit(library, capacitance=100e-15):
         canvas.pin("MINUS", "Metal5", bottom)
         circuit = Circuit(name, ["PLUS", "MINUS"])
         circuit.add(tech.CMIM, "C", ["PLUS", "MINUS"], w=side * 1e-9, l=side * 1e-9)
+        return canvas.prim(circuit)
+
+    return library.once(name, draw)
+
+
+# DUMMY UNITS AND ROWS
+def mim_dummy(library, capacitance, tie_y, gap=tech.MX_E, rails=()):
+    """MIM unit with both plates tied through one via stack to a ptap tie at tie_y.
+
+    The footprint is the Metal5 plate plus gap on its right, so the plate keeps the wide-line
+    Metal5 space from a neighbour's plate. rails are (name, bottom, top) Metal2 lines that run
+    through the full width and are left unconnected here."""
+    from icetap.prims.tie import TIE, ptap
+    from icetap.prims.via import PAD, via_stack
+
+    unit = cmim_unit(library, capacitance)
+    plate = unit.bbox().width()
+    width = plate + tech.snap(gap)
+    name = f"mim_dummy_{unit.name}_t{tie_y}_g{width - plate}" + "".join(f"_{n}{b}" for n, b, _ in rails)
+
+    def draw(name):
+        canvas = Canvas(library, name)
+        ports = {p.name: p for p in canvas.place(unit)}
+
+        # PLATES TO ONE STACK
+        centre = tech.snap(plate / 2)
+        stack_y = plate + tech.MX_E + PAD["Metal5"] // 2
+        canvas.place(via_stack(library, "Metal1", "TopMetal1"), centre, stack_y)
+        half = tech.TM1_A // 2
+        canvas.box("TopMetal1", centre - half, ports["PLUS"].box.top - tech.TM1_A, centre + half, stack_y + half)
+        half = PAD["Metal5"] // 2
+        canvas.box("Metal5", centre - half, plate - half, centre + half, stack_y + half)
+
+        # STACK TO THE TIE
+        if tie_y < stack_y + PAD["Metal1"]:
+            raise ValueError(f"mim_dummy: tie at {tie_y} nm overlaps the plate stack")
+        half = PAD["Metal1"] // 2
+        canvas.box("Metal1", centre - half, stack_y - half, centre + half, tie_y + TIE // 2)
+        tie = canvas.place(ptap(library, width), 0, tie_y)[0]
+        canvas.pin("VSS", "Metal1", tie.box)
+
+        for rail, bottom, top in rails:
+            canvas.pin(rail, "Metal2", canvas.box("Metal2", 0, bottom, width, top))
+        circuit = Circuit(name, ["VSS"] + [rail for rail, _, _ in rails])
+        circuit.merge(unit.circuit, "C", {"PLUS": "VSS", "MINUS": "VSS"})
+        return canvas.prim(circuit, abutment=db.Box(0, 0, width, tie.box.top))
+
+    return library.once(name, draw)
+
+
+def cmim_row(library, n, capacitance=100e-15, dummies=1):
+    """n MIM units on one Metal5 plate (MINUS) at the unit pitch, with dummies tied units at
+    each end. Ports: PLUS0 to PLUSn-1, MINUS and VSS."""
+    from icetap.prims.via import PAD
+    from icetap.tile import tile
+
+    if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+        raise ValueError(f"cmim_row: n must be a whole number of units, 1 or more, not {n!r}")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+        raise ValueError(f"cmim_row: dummies must be a whole number, 0 or more, not {dummies!r}")
+    unit = cmim_unit(library, capacitance)
+    plate = unit.bbox().width()
+    tie_y = plate + tech.MX_E + PAD["Metal5"] + tech.M1_B + PAD["Metal1"]
+    name = f"cmim_row_{n}x{unit.name}_d{dummies}"
+
+    def draw(name):
+        canvas = Canvas(library, name)
+        left = mim_dummy(library, capacitance, tie_y)
+        row = [(left, True)] * dummies + [(unit, False)] * n + [(left, True)] * dummies
+        joins = {"MINUS": "Metal5", "VSS": "Metal1"} if dummies else {"MINUS": "Metal5"}
+        placed = tile(canvas, [prim for prim, _ in row], mirrored=[k >= dummies + n for k in range(len(row))],
+                      join=joins)
+        circuit = Circuit(name, [f"PLUS{k}" for k in range(n)] + ["MINUS"] + (["VSS"] if dummies else []))
+        for k, (ports, (prim, dummy)) in enumerate(zip(placed, row)):
+            if dummy:
+                circuit.merge(prim.circuit, f"D{k}", {"VSS": "VSS"})
+            else:
+                index = k - dummies
+                circuit.merge(prim.circuit, f"C{index}", {"PLUS": f"PLUS{index}", "MINUS": "MINUS"})
+                canvas.pin(f"PLUS{index}", "TopMetal1", ports["PLUS"].box)
+        units = [ports for ports, (_, dummy) in zip(placed, row) if not dummy]
+        canvas.pin("MINUS", "Metal5", units[0]["MINUS"].box)
+        ties = [ports["VSS"].box for ports, (_, dummy) in zip(placed, row) if dummy]
+        if ties:
+            canvas.pin("VSS", "Metal1", ties[0])
         return canvas.prim(circuit)
 
     return library.once(name, draw)

@@ -1,12 +1,15 @@
+import klayout.db as db
+
 from icetap import tech
 from icetap.netlist import Circuit
 from icetap.prims import Canvas
-from icetap.prims.cmim import cmim_unit
+from icetap.prims.cmim import cmim_row, cmim_unit
 from icetap.prims.mos import nmos, pmos
 from icetap.prims.tie import TIE, guard_ring, ntap, ptap
 from icetap.prims.boost import write_driver
 from icetap.prims.mirror import mirror
 from icetap.prims.starved import starved_inv
+from icetap.prims.tgate import tgate
 from icetap.sca.chain import MIRROR_RATIO
 
 # Cells that exist only so that DRC and LVS see every primitive and option.
@@ -55,7 +58,24 @@ def small_mim(library):
     return canvas.prim(circuit)
 
 
-TEST_CELLS = [nmos_fingers, pmos_fingers, ringed_nmos, small_mim]
+def small_mim_row(library):
+    """The bare MIM row in a ptap ring tied to its dummies, as the project's layout rules want."""
+    row = cmim_row(library, 4, 20e-15)
+    canvas = Canvas(library, "test_cmim_row4")
+    ports = canvas.place(row)
+    circuit = Circuit(canvas.cell.name, row.circuit.ports)
+    circuit.instance(row.circuit, "X1", {p: p for p in row.circuit.ports})
+    footprint = row.footprint()
+    inner = db.Box(0, 0, footprint.width(), footprint.top).enlarged(1000, 1000)
+    canvas.place(guard_ring(library, inner, "ptap"))
+    tie = [port for port in ports if port.name == "VSS"][0].box
+    canvas.box("Metal1", inner.left, tie.bottom, footprint.width(), tie.top)
+    for port in ports:
+        canvas.pin(port.name, port.metal, port.box, label=True)
+    return canvas.prim(circuit)
+
+
+TEST_CELLS = [nmos_fingers, pmos_fingers, ringed_nmos, small_mim, small_mim_row]
 
 
 def _wrapped(library, name, prim):
@@ -82,4 +102,8 @@ def driver(library):
     return _wrapped(library, "test_write_driver", write_driver(library))
 
 
-TEST_CELLS += [starved, bias_mirror, driver]
+def transmission_gate(library):
+    return _wrapped(library, "test_tgate", tgate(library, 2000, 4000))
+
+
+TEST_CELLS += [starved, bias_mirror, driver, transmission_gate]

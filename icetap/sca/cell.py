@@ -1,3 +1,5 @@
+import klayout.db as db
+
 from icetap import tech
 from icetap.netlist import Circuit
 from icetap.prims import Canvas, Library
@@ -63,8 +65,11 @@ def sca_cell(library=None, capacitance=100e-15, write_w=WRITE_W, read_w=READ_W, 
     high = min(s.top for s in sources.values()) - via_half
     if high - low < tech.MX_A + tech.MX_E:
         raise ValueError("sca_cell: switches too narrow for the VC and RDB rails")
+    # VC stops half a Metal2 space short of each edge, so that a row carries VC on its own
+    # wide bus and the rail does not run in parallel with it from cell to cell.
     for net, y in (("VC", low), ("RDB", high)):
-        rail = canvas.box("Metal2", 0, y - tech.MX_A // 2, plate, y + tech.MX_A // 2)
+        inset = tech.MX_B // 2 if net == "VC" else 0
+        rail = canvas.box("Metal2", inset, y - tech.MX_A // 2, plate - inset, y + tech.MX_A // 2)
         _via1(canvas, sources[net].center().x, y)
         canvas.pin(net, "Metal2", rail, label=True)
 
@@ -80,7 +85,7 @@ def sca_cell(library=None, capacitance=100e-15, write_w=WRITE_W, read_w=READ_W, 
     canvas.pin("W", "Metal1", write_ports["G"].box, label=True)
     canvas.pin("R", "Metal1", read_ports["G"].box, label=True)
     canvas.pin("VSS", "Metal1", tie_ports[0].box, label=True)
-    return canvas.prim(circuit)
+    return canvas.prim(circuit, abutment=db.Box(0, 0, plate, tie_ports[0].box.top))
 
 
 def _via1(canvas, x, y):

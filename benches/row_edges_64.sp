@@ -1,0 +1,59 @@
+capacitor row: edge cells against the middle cell
+* The deck of benches/row_edges_16.sp with the instance line and probed names of 64 cells.
+* The first, middle and last cells of the row track INB at mid-range from an ideal source,
+* write gates at VC + VH, every other write gate and every read gate at 0. The -3 dB point of
+* v(inb) - v(x) of each, and its storage-node capacitance from a second AC run with all write
+* gates at 0 and 1 A at 1 MHz into the node, INB held.
+
+.param gate={vc + vh}
+.param probe=0
+vinb inb 0 dc {(vin_lo + vin_hi) / 2} ac {1 - probe}
+vvc vc 0 {vc}
+vrdb rdb 0 {vr}
+vwon won 0 {gate * (1 - probe)}
+vss vss 0 0
+iprobe_first 0 x0 dc 0 ac {probe}
+iprobe_middle 0 x32 dc 0 ac {probe}
+iprobe_last 0 x63 dc 0 ac {probe}
+
+* DUT
+xrow inb vc rdb won 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 won 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 won 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 x0 x32 x63 vss sca_row64
+
+.control
+* TRACKING
+ac dec 50 10meg 100g
+let first = db(v(inb) - v(x0))
+let middle = db(v(inb) - v(x32))
+let last = db(v(inb) - v(x63))
+meas ac f_first when first = -3.0103
+meas ac f_middle when middle = -3.0103
+meas ac f_last when last = -3.0103
+let f3db_first_mhz = f_first / 1e6
+let f3db_middle_mhz = f_middle / 1e6
+let f3db_last_mhz = f_last / 1e6
+let f3db_edge_pct = 100 * max(abs(f_first - f_middle), abs(f_last - f_middle)) / f_middle
+echo "f3db_first_mhz = $&f3db_first_mhz"
+echo "f3db_middle_mhz = $&f3db_middle_mhz"
+echo "f3db_last_mhz = $&f3db_last_mhz"
+echo "f3db_edge_pct = $&f3db_edge_pct"
+
+* NODE CAPACITANCE
+alterparam probe = 1
+reset
+ac lin 1 1meg 1meg
+let c_first = 1 / (2 * pi * 1e6 * abs(imag(v(x0))))
+let c_middle = 1 / (2 * pi * 1e6 * abs(imag(v(x32))))
+let c_last = 1 / (2 * pi * 1e6 * abs(imag(v(x63))))
+let node_first_ff = c_first * 1e15
+let node_middle_ff = c_middle * 1e15
+let node_last_ff = c_last * 1e15
+let node_edge_pct = 100 * max(abs(c_first - c_middle), abs(c_last - c_middle)) / c_middle
+echo "node_first_ff = $&node_first_ff"
+echo "node_middle_ff = $&node_middle_ff"
+echo "node_last_ff = $&node_last_ff"
+echo "node_edge_pct = $&node_edge_pct"
+.endc
+.end

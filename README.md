@@ -12,11 +12,12 @@ layers, with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim` at 1.2 V. A calibrati
 
 | block | state |
 |---|---|
-| primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack, starved inverter, bias mirror, bootstrapped write-line driver |
+| primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack, starved inverter, bias mirror, bootstrapped write-line driver, transmission gate |
 | memory cell `sca_cell` | drawn, DRC and LVS clean, signed off with its own rows |
 | write chain `sca_chain8` | eight stages with head and mirror, drawn, DRC and LVS clean, own rows in `signoff/sca_chain.toml` |
 | write path | eight memory cells written by the chain, pedestal rows and the input-plate fault in `signoff/sca_write.toml`, signed off |
-| bus switches, read drivers, channel at 16 and 64 cells | not built |
+| capacitor row `sca_row16`, `sca_row64` | memory cells with a tied dummy MIM unit at each end and a VC bus in a closed ptap ring, DRC and LVS clean, edge rows and the dummy and ring faults in `signoff/sca_row.toml` |
+| Cf, bus switches, read drivers, channel at 16 and 64 cells | not built |
 | calibration store | release 0.2 |
 
 Everything not built yet, and every row not met, stands in `signoff/pending` with its reason.
@@ -63,6 +64,7 @@ corners) and is never edited or wrapped here. Its last line is the verdict, and 
 | `signoff/sca_cell.toml` | the memory cell with its tracking-bandwidth and droop rows, and the primitive test cells |
 | `signoff/sca_chain.toml` | the eight-stage write chain with its interval, write-line and device-stress rows, the chain primitives and the mirror fault |
 | `signoff/sca_write.toml` | eight memory cells written by the eight-stage chain: pedestal spread over the input range at five corners, pedestal mismatch, the input-plate fault |
+| `signoff/sca_row.toml` | the 16-cell capacitor row (`-D cells=64` for the long one): edge cells against the middle cell, the bare MIM row test cell, the dummy and ring faults |
 | `signoff/sca16.toml` | the 16-cell channel against the locked short specification, run in CI |
 | `signoff/sca64.toml` | the 64-cell channel against the binding specification |
 | `signoff/sram8t.toml` | the calibration store |
@@ -76,15 +78,16 @@ The `*.limits.toml` files in `signoff/` are the locked specification, copied unc
 | `icetap build cell --cap 100f --out build/cell` | memory cell: one GDS per cell in `build/cell/cells` and `sca_cell.spice` |
 | `icetap build prims --out build/prims` | primitive test cells |
 | `icetap build chain --out build/chain` | eight-stage write chain: one GDS per cell in `build/chain/cells` and `sca_chain8.spice` |
+| `icetap build row --cells 16 --cap 100f --out build/row` | capacitor row of 3 to 1024 cells: one GDS per cell in `build/row/cells` and `sca_row16.spice` |
 | `python3 -m icetap.stress RUN_FOLDER` | device stress check on a testbench run that wrote `stress.raw` (`--figures` prints the figures only) |
 | `icetap merge DIR TOP OUT` | merges the per-cell files under one top cell |
-| `icetap check DIR --layout-only` | own layout rules (each per-cell GDS under 50 KB) |
+| `icetap check DIR --layout-only` | own layout rules: each per-cell GDS under 50 KB, and on each merged GDS in DIR a tied dummy at both ends of every capacitor row and a closed ptap ring around its MIM units and storage-node devices |
 | `signoff sim signoff/voltage_plan.toml BENCH --schematic` | a voltage-plan study deck at the five corners |
 
 ## Layout
 
 ```
-icetap/      tech, netlist, gds, prims/ (with the row router), sca/, sizing, stress, layout_rules, cli
+icetap/      tech, netlist, gds, tile, prims/ (with the row router), sca/, sizing, stress, layout_rules, cli
 benches/     testbenches of signed-off rows
 study/       voltage-plan, review and pedestal study decks (signoff sim only)
 signoff/     configurations, the locked limits, pending

@@ -79,6 +79,30 @@ load (18 to 24 fF of wiring against about 20 fF of gates and drains). The schema
 same chain several times faster, so the mirror ratio must be chosen again whenever the stage
 layout changes.
 
+## Capacitor row
+
+`sca.row` tiles memory cells side by side on one INB plate, with a tied dummy MIM unit at
+each end and a closed ptap guard ring around everything (`icetap build row --cells N`). The
+tiler (`icetap/tile.py`) places each cell by its footprint and joins INB (Metal5), RDB
+(Metal2) and the VSS tie (Metal1) with one strap each. The dummy is the same MIM unit with
+both plates tied through one via stack to the VSS tie. Its Metal5 plate keeps the 0.24 µm
+wide-line space from the first cell's INB plate, so the dummy's MIM sits 0.24 µm further
+out than the cell pitch would put it. VC runs on a Metal3 bus over the switches, about 2 µm
+wide, and each cell's Metal2 VC stub is tied to it through a row of Via2. The stubs stop
+short of the cell edges, so the bus alone carries VC from cell to cell. The ring is on VSS
+and sits 1 µm outside the row's footprint. INB, VC, RDB and VSS, every W and R, and the
+storage nodes of the first, middle and last cells (X0, X8 and X15 at 16 cells) are labelled.
+
+| cells | size | area |
+|---|---|---|
+| 16 | 170.7 x 15.2 µm | 2590 µm² |
+| 64 | 617.6 x 15.2 µm | 9369 µm² |
+
+The end of the row beyond the last dummy is left free for Cf, the bus switches and the read
+drivers. The row's own layout rules (`icetap check --layout-only`) look for a tied dummy at
+both ends and a closed ring around the MIM units and the storage-node devices, because
+extraction cannot show either.
+
 ## Write path and pedestal
 
 `signoff/sca_write.toml` signs off the memory cell with its real write driver. Eight
