@@ -1,5 +1,14 @@
 # Sign-off notes
 
+## CI on two cores
+
+`.ci/run` on a clean clone of commit c8937e8, pinned to two cores of this machine
+(`taskset -c 0,1`) with an empty HOME, was green in 2673 s by its own count (44.6 min). The
+tests through a new environment took 155 s of it, the sca_chain spec check 770 s and its
+mirror fault 321 s, the sca_write spec check 759 s and its input-plate fault 476 s, and
+sca_cell and sca_row well under two minutes each. Other runs used the other six cores of the
+machine at the same time.
+
 ## Memory cell, signoff/sca_cell.toml
 
 `signoff run signoff/sca_cell.toml` in `.ci/run` on a clean clone (8-core machine, empty
@@ -31,15 +40,16 @@ Magic's extraction and run while the CI job used the other cores:
 specification waits in `signoff/pending` because the channel is not built. No check ran
 long enough to time.
 
-The 64-cell run and a run on a 2-core machine have not been made yet.
+The 64-cell channel does not exist yet, so `signoff/sca64.toml` has not been run.
 
 ## Write chain, signoff/sca_chain.toml
 
 `signoff run signoff/sca_chain.toml` on this 8-core machine took 6 min 18 s, of which the
 spec check (five corners, ten mismatch samples at typ) took 376 s and the mirror fault about
 3 min more when it runs (a figure from the run before, 191 s). The user time of the whole
-run was 45 core-minutes, so a 2-core machine needs about 25 minutes for it. We have not run
-it on a 2-core machine. One run of `benches/chain.sp` (extraction included, both bias ends)
+run was 45 core-minutes, so a 2-core machine needs about 25 minutes for it. With the later
+40 ps print step at the slow end it took 18 min 11 s on two cores (spec 770 s, fault 321 s,
+in the two-core CI run above). One run of `benches/chain.sp` (extraction included, both bias ends)
 takes 2 to 4 minutes on one core.
 
 DRC and LVS are clean on `sca_chain8`, the three primitive test cells and the memory cell
@@ -65,6 +75,12 @@ at fast_hot for the cells whose node starts at 0.1 V, so the fast rise keeps the
 well inside the stress rule. With mismatch (ten samples at typ) the interval at istarve_min
 ranges from 1.018 to 1.293 ns and DTNL from 3.4 to 11.1 % against the 3 % stretch row.
 
+The slow end of `benches/chain.sp` now prints every 40 ps instead of every 10 ps, which
+left ngspice's step control free there. `signoff run signoff/sca_chain.toml` on cores 2 to 7
+then took 7 min 3 s wall and 33 core-minutes (spec 296 s, mirror fault 126 s), against 45
+core-minutes before. The figures moved by at most the last printed digit: the interval at
+istarve_min is 1.133 to 1.343 ns and DTNL 3.42 to 11.08 % over the ten samples.
+
 ## Write path, signoff/sca_write.toml
 
 The configuration signs off the memory cell with its real write driver. Eight extracted
@@ -77,7 +93,8 @@ v(inb) - v(x) from the instant the cell's write line falls through 95 % of its h
 
 `signoff run signoff/sca_write.toml` on this 8-core machine ended SIGNOFF PASS in 8 min 21 s
 (48 core-minutes). DRC, LVS and extraction of the cell and the chain took 28 s, the spec
-check 266 s and the input-plate fault 234 s. We have not run it on a 2-core machine.
+check 266 s and the input-plate fault 234 s. In the two-core CI run above they took 759 s and
+476 s.
 
 | corner | spread, worst cell | first | middle | last | pedestal, middle cell at 0.6 V | W high | W fall slew | run time |
 |---|---|---|---|---|---|---|---|---|
@@ -94,7 +111,7 @@ one core while the other runs of the check shared the machine.
 The spread comes from the cells written after the probed one, not from the probed switch.
 Each later cell starts at VR + vin - VB and is pulled to VC when its write line rises, so it
 kicks INB by an amount set by the input while the probed switch opens. The last cell has no
-later cell and shows 0.01 mV. The typ deck run by hand with every node starting at VC gives
+later cell and shows 0.01 mV. The typ deck run directly in ngspice with every node starting at VC gives
 11.43 mV at all seven levels (spread under 0.1 µV). In the channel the kick grows with the
 resistance of Sin and INB and with the number of cells switched on within a fall, so the
 channel row must be run again once Sin exists.
@@ -105,8 +122,8 @@ typ, 0.038 mV at slow_cold and 0.069 mV at fast_hot, against our own limit of 1.
 
 The input-plate fault (`tests/faults/write_switch_on_input_plate.patch`) moves the write
 switch between INB and X and puts the other plate of Ci on VC, in the schematic and the
-layout. Run by hand at all five corners (`signoff sim signoff/sca_write.toml pedestal
---samples 0` in a patched copy), its spread is 3.63 to 6.35 mV, so the row fails at every
+layout. Run at all five corners in a patched copy (`signoff sim signoff/sca_write.toml pedestal
+--samples 0`), its spread is 3.63 to 6.35 mV, so the row fails at every
 corner, and the sign-off run's faults check catches it.
 
 ### Second route to the pedestal
@@ -130,3 +147,40 @@ same deck gives 12.56 mV by charge and 12.82 mV directly. An earlier version of 
 left cell 4's switches at the kit's schematic default pre_layout=1 gave 14.28 mV by charge and
 14.57 mV directly on the extracted chain, because that default adds 9 nm to the overlap
 length lov.
+
+## Capacitor row, signoff/sca_row.toml
+
+`signoff run signoff/sca_row.toml` (16 cells, cores 2 to 7 of this machine) ended SIGNOFF
+PASS in 24 s wall: DRC 15 s, LVS 2 s, extraction 4 s, spec 10 s and both faults 8 s. DRC and
+LVS are clean on `sca_row16` and on the bare MIM row test cell `test_cmim_row4`. The bench
+`benches/row_edges_16.sp` runs on the rc-extracted row with an ideal source on INB at
+mid-range and the write gates of cells 0, 8 and 15 at VC + VH.
+
+| corner | first | middle | last | edge difference | node capacitance, middle | capacitance difference |
+|---|---|---|---|---|---|---|
+| typ | 1793 MHz | 1774 MHz | 1768 MHz | 1.10 % | 105.6 fF | 0.061 % |
+| slow_cold | 1461 MHz | 1447 MHz | 1443 MHz | 0.97 % | 115.3 fF | 0.056 % |
+| slow_hot | 1390 MHz | 1377 MHz | 1373 MHz | 0.93 % | 115.5 fF | 0.056 % |
+| fast_cold | 2259 MHz | 2231 MHz | 2223 MHz | 1.26 % | 95.6 fF | 0.067 % |
+| fast_hot | 2067 MHz | 2044 MHz | 2037 MHz | 1.16 % | 95.6 fF | 0.067 % |
+
+The capacitance of the edge cells' storage nodes lies within 0.07 % of the middle cell's,
+so the dummies do what they are for. The bandwidth still falls from the first cell to the
+last, because VC enters the row at the first cell and each cell's write switch sees the
+Metal3 bus between them. Before the bus, with VC on the cells' Metal2 rail alone, the
+difference was 6.9 to 9.3 % (about 2.7 Ω of rail a cell in the extracted netlist). With the
+bus drawn but the Metal2 rail still running from cell to cell beside it, the extracted
+network followed the rail and ignored the bus, and moving the VC label changed which cell
+came out fastest. The rail now stops at each cell's edges, so the extracted VC path runs
+through the bus.
+
+The 64-cell row was run once outside CI (`icetap build row --cells 64`, merge, then
+`signoff run signoff/sca_row.toml -D cells=64`, 46 s in all, 90 s of user time). DRC and LVS
+are clean (194 devices, 135 ports), the extraction holds 550 fF and 1218 resistors of
+wiring, and the capacitance difference is 0.067 %. The bandwidth difference is 4.5 to 6.4 %,
+over the 2 % row, because the 600 µm of Metal3 bus between the feed and the far cells adds
+up. That row stands in `signoff/pending` until the channel decides how VC is fed.
+
+The dummy and ring faults are caught by `make row`, whose last step is `icetap check
+build/row --layout-only`. The rules take 0.1 to 0.2 s on the 16-cell row and 0.4 to 0.9 s on
+the 64-cell row.

@@ -206,7 +206,7 @@ The predicted spread comes from `sizing.input_plate_spread(1.617, 5.19e9)` and i
 | fast_cold | 1.36 mV | 16.34 mV | 0.04 µV |
 | fast_hot | 1.06 mV | 15.96 mV | 0.07 µV |
 
-The schematic cell on the storage-node plate has no spread of its own. Its predicted pedestal at typ is 16.1 mV against 14.3 mV in the study. The extracted bench at seven levels (`signoff sim signoff/sca_write.toml pedestal --corner typ --samples 0`) gives a spread of 0.74 mV for the middle cell, 1.22 mV for the first and 0.01 mV for the last. That spread comes from the cells written after the probed one. Each starts at the cleared level VR + vin - VB and is pulled to VC when its write line rises, which kicks INB by an amount set by the input while the probed switch opens. The same deck with every node starting at VC (the typ run's `run.sp` with x_start = vc, run by hand in ngspice) gives 11.43 mV at every level and a spread under 0.1 µV.
+The schematic cell on the storage-node plate has no spread of its own. Its predicted pedestal at typ is 16.1 mV against 14.3 mV in the study. The extracted bench at seven levels (`signoff sim signoff/sca_write.toml pedestal --corner typ --samples 0`) gives a spread of 0.74 mV for the middle cell, 1.22 mV for the first and 0.01 mV for the last. That spread comes from the cells written after the probed one. Each starts at the cleared level VR + vin - VB and is pulled to VC when its write line rises, which kicks INB by an amount set by the input while the probed switch opens. The same deck with every node starting at VC (the typ run's `run.sp` with x_start = vc, run directly in ngspice) gives 11.43 mV at every level and a spread under 0.1 µV.
 
 The model leaves out the depletion of the overlap region while the gate is below the node, the quantum-mechanical correction of the channel charge, the 200 Ω in series with the input-plate switch and the read switch's gate coupling.
 
