@@ -44,7 +44,7 @@ def build_chain(capacitance):
     return library, {top.name: top}
 
 
-def build_row(capacitance, cells):
+def build_row(capacitance, cells=16):
     from icetap.sca.row import row
     library = Library()
     top = row(library, cells, 100e-15 if capacitance is None else capacitance)
@@ -67,10 +67,7 @@ def build(args):
     if args.cells is not None and args.block != "row":
         sys.exit(f"icetap build: --cells is for the row, not the {args.block}")
     try:
-        if args.block == "row":
-            library, tops = build_row(args.cap, 16 if args.cells is None else args.cells)
-        else:
-            library, tops = BLOCKS[args.block](args.cap)
+        library, tops = BLOCKS[args.block](args.cap, *([] if args.cells is None else [args.cells]))
     except ValueError as error:
         sys.exit(f"icetap build: {error}")
     out = Path(args.out)

@@ -5,6 +5,8 @@ from typing import NamedTuple
 
 import sympy as sp
 
+from icetap import tech
+
 # MODEL CARD, sg13g2_lv_nmos_psp at tt
 OXIDE_THICKNESS = 2.2404e-9  # toxo, m
 OXIDE_PERMITTIVITY = 3.9  # epsroxo
@@ -264,8 +266,8 @@ def switch_capacitances(w, l, extracted):
 # JUNCAP200 of the lv NMOS card (swjuncap = 3): bottom, STI sidewall and gate edge
 JUNCTION_PARTS = {"bottom": (0.97636e-3, 0.70829, 0.31309), "sti": (2.5279e-11, 0.79368, 0.27362),
                   "gate": (3e-11, 2.0, 0.5424)}  # cjor, vbir, p
-MIM_AREA = 1.5e-3  # cap_carea at typ, F/m2
-MIM_PERIMETER = 40e-12  # CJSW of cmim_core, F/m
+MIM_AREA = tech.CMIM_AREA_F_PER_UM2 * 1e12  # F/m2
+MIM_PERIMETER = tech.CMIM_PERIM_F_PER_UM * 1e6  # F/m
 DRAIN_LENGTH = 0.34e-6  # z1 of the lv NMOS subcircuit
 
 

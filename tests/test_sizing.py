@@ -54,11 +54,10 @@ def test_sampled_noise_at_85c():
 # middle stage, and the comparison is with the extracted testbench at istarve_min, where the
 # starving current sets the interval.
 ISTARVE_MIN = 2.5e-6
-DRAIN_AREA_PER_WIDTH = 0.34e-6          # end diffusion of a one-finger device, m
-JUNCTION = {"nmos": 0.97636e-3, "pmos": 0.86306e-3}     # cjorbot of the cards, F/m2
+DRAIN_AREA_PER_WIDTH = sizing.DRAIN_LENGTH  # end diffusion of a one-finger device, m
+JUNCTION = {"nmos": sizing.JUNCTION_PARTS["bottom"][0], "pmos": 0.86306e-3}  # cjorbot of the cards, F/m2
 MIDDLE_NODES = ("xxs3_n1", "d4")
 EXTRACTED = ROOT / "build" / "extracted" / "sca_chain8.spice"
-PREFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
 
 
 def run(command, timeout, judged=False):
@@ -71,14 +70,7 @@ def run(command, timeout, judged=False):
 
 def wiring(path, net):
     """Sum of the extracted wiring capacitors on one net, in farads."""
-    total = 0.0
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("Cw") and net in words[1:3]:
-            value = words[3]
-            total += float(value[:-1]) * PREFIX[value[-1]] if value[-1] in PREFIX else float(value)
-    assert total > 0, f"{path} holds no wiring capacitance on {net}"
-    return total
+    return sum(sizing.net_coupling(path, net).values())
 
 
 @pytest.fixture(scope="module")
@@ -131,7 +123,7 @@ def test_halved_chain_interval_is_caught(extracted_chain):
 def test_wiring_of_a_missing_net_fails(tmp_path):
     netlist = tmp_path / "chain.spice"
     netlist.write_text("Cw0 d4 VSS 2f\n")
-    with pytest.raises(AssertionError):
+    with pytest.raises(ValueError, match="no wiring capacitance on xxs3_n1"):
         wiring(netlist, "xxs3_n1")
 
 

@@ -56,6 +56,21 @@ def cmim_unit(library, capacitance=100e-15):
     return library.once(name, draw)
 
 
+# PLATE STACK
+def plate_stack(canvas, unit_ports):
+    """Via stack from the TopMetal1 plate of a MIM unit at the origin down to Metal1, placed just
+    above the unit's Metal5 plate, with its TopMetal1 strap. Returns the stack's centre."""
+    from icetap.prims.via import PAD, via_stack
+
+    plate = unit_ports["MINUS"].box.width()
+    centre = tech.snap(plate / 2)
+    stack_y = plate + tech.MX_E + PAD["Metal5"] // 2
+    canvas.place(via_stack(canvas.library, "Metal1", "TopMetal1"), centre, stack_y)
+    half = tech.TM1_A // 2
+    canvas.box("TopMetal1", centre - half, unit_ports["PLUS"].box.top - tech.TM1_A, centre + half, stack_y + half)
+    return db.Point(centre, stack_y)
+
+
 # DUMMY UNITS AND ROWS
 def mim_dummy(library, capacitance, tie_y, gap=tech.MX_E, rails=()):
     """MIM unit with both plates tied through one via stack to a ptap tie at tie_y.
@@ -64,7 +79,7 @@ def mim_dummy(library, capacitance, tie_y, gap=tech.MX_E, rails=()):
     Metal5 space from a neighbour's plate. rails are (name, bottom, top) Metal2 lines that run
     through the full width and are left unconnected here."""
     from icetap.prims.tie import TIE, ptap
-    from icetap.prims.via import PAD, via_stack
+    from icetap.prims.via import PAD
 
     unit = cmim_unit(library, capacitance)
     plate = unit.bbox().width()
@@ -76,11 +91,8 @@ def mim_dummy(library, capacitance, tie_y, gap=tech.MX_E, rails=()):
         ports = {p.name: p for p in canvas.place(unit)}
 
         # PLATES TO ONE STACK
-        centre = tech.snap(plate / 2)
-        stack_y = plate + tech.MX_E + PAD["Metal5"] // 2
-        canvas.place(via_stack(library, "Metal1", "TopMetal1"), centre, stack_y)
-        half = tech.TM1_A // 2
-        canvas.box("TopMetal1", centre - half, ports["PLUS"].box.top - tech.TM1_A, centre + half, stack_y + half)
+        stack = plate_stack(canvas, ports)
+        centre, stack_y = stack.x, stack.y
         half = PAD["Metal5"] // 2
         canvas.box("Metal5", centre - half, plate - half, centre + half, stack_y + half)
 

@@ -3,10 +3,10 @@ import klayout.db as db
 from icetap import tech
 from icetap.netlist import Circuit
 from icetap.prims import Canvas, Library
-from icetap.prims.cmim import cmim_unit
+from icetap.prims.cmim import cmim_unit, plate_stack
 from icetap.prims.mos import nmos
 from icetap.prims.tie import ptap
-from icetap.prims.via import PAD, via_stack
+from icetap.prims.via import PAD
 
 PORTS = ["INB", "X", "VC", "RDB", "W", "R", "VSS"]
 
@@ -35,12 +35,8 @@ def sca_cell(library=None, capacitance=100e-15, write_w=WRITE_W, read_w=READ_W, 
     circuit.merge(cap.circuit, "CI", {"PLUS": "X", "MINUS": "INB"})
 
     # STORAGE NODE DOWN TO METAL1
-    stack = via_stack(library, "Metal1", "TopMetal1")
-    stack_y = plate + tech.MX_E + PAD["Metal5"] // 2
-    canvas.place(stack, centre, stack_y)
-    half = tech.TM1_A // 2
+    stack_y = plate_stack(canvas, cap_ports).y
     top_plate = cap_ports["PLUS"].box
-    canvas.box("TopMetal1", centre - half, top_plate.top - tech.TM1_A, centre + half, stack_y + half)
 
     # SWITCHES
     # The write switch keeps its drain on the right and the read switch is mirrored, so both
