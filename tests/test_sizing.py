@@ -87,7 +87,7 @@ def extracted_chain(tmp_path_factory):
 
 def predicted_interval(wires):
     from icetap.prims.starved import SWITCH_N, SWITCH_P
-    from icetap.sca.chain import MIRROR_RATIO
+    from icetap.prims.mirror import MIRROR_RATIO
 
     switch_n, switch_p = SWITCH_N * 1e-9, SWITCH_P * 1e-9
     gates = (sizing.gate_capacitance("nmos", switch_n, 0.13e-6) + sizing.gate_capacitance("pmos", switch_p, 0.13e-6)

@@ -1,11 +1,12 @@
 from icetap.prims.row import Row
 from icetap.prims.starved import STARVE_L, STARVE_N, STARVE_P
 
+MIRROR_RATIO = 14.0           # starving device current over ISTARVE
 DECAP_W = 8000                # each bias line carries about 1 pF of gate
 DECAP_L = 4000
 
 
-def mirror(library, ratio):
+def mirror(library, ratio=MIRROR_RATIO):
     """Starve bias from the current sunk into ISTARVE: each starving device carries ratio
     times that current. ISTARVE is the NMOS bias line itself; VBP is made by a 1:1 leg."""
     if not ratio > 0:

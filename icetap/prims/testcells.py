@@ -10,7 +10,6 @@ from icetap.prims.boost import write_driver
 from icetap.prims.mirror import mirror
 from icetap.prims.starved import starved_inv
 from icetap.prims.tgate import tgate
-from icetap.sca.chain import MIRROR_RATIO
 
 # Cells that exist only so that DRC and LVS see every primitive and option.
 
@@ -95,7 +94,7 @@ def starved(library):
 
 
 def bias_mirror(library):
-    return _wrapped(library, "test_mirror", mirror(library, MIRROR_RATIO))
+    return _wrapped(library, "test_mirror", mirror(library))
 
 
 def driver(library):

@@ -1,9 +1,8 @@
 from icetap.prims.boost import write_driver
-from icetap.prims.mirror import mirror
+from icetap.prims.mirror import MIRROR_RATIO, mirror
 from icetap.prims.row import Row
 from icetap.prims.starved import starved_inv
 
-MIRROR_RATIO = 14.0           # starving device current over ISTARVE
 EDGE_DELAY = 9                # inverters behind the WSTART edge pulse, an odd count
 WINDOW_TAP = 3                # stage whose output ends the write pulse, about five intervals
 STAGE_PORTS = ["DIN", "DOUT", "TAP", "W", "ISTARVE", "VBP", "VC", "VH", "VDD", "VSS"]
