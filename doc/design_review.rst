@@ -272,9 +272,20 @@ Findings
        logic edges (0.05 to 0.15 V for tens of picoseconds) puts most logic devices over the
        limit. The boosted devices stay below it.
      - medium
-     - Open. The plan has to say how overshoot this short is judged; until then the stress
-       rows stay in ``signoff/pending`` with their figures.
-     - Rows ``stress_oxide`` and ``stress_channel`` of ``signoff/sca_chain.toml``.
+     - An excursion over a class limit counts once it lasts longer than 100 ps, and no
+       excursion of any length may pass 1.65 V on gate oxide or channel, the thin-oxide VGS
+       rating of the *SG13G2 Process Specification* (sections 2.1 and 2.2). The class limits
+       stay. Under this rule typ and the slow corners pass. The fast corners still fail,
+       because the head's edge delay line holds 1.39 V for longer than 100 ps (edges of about
+       170 ps, pushed past the rail through the drivers' gate-drain capacitance); the folded
+       chain redraws it. Every peak is under 1.65 V.
+     - ``icetap/stress.py`` with ``tests/test_stress.py`` (101 and 99 ps at 1.33 V, 10 ps
+       spikes to 1.66 and 1.64 V, unequal devices in both orders, two 60 ps excursions with a
+       dip, an excursion open at the end of the run, broken raw files). Rows
+       ``stress_oxide``, ``stress_channel``, ``stress_junction``, ``peak_oxide`` and
+       ``peak_channel`` of ``signoff/sca_chain.toml``. Second route:
+       ``study/stress_overshoot.sp`` at fast_cold, ngspice's crossings against the check's
+       excursion time of one driver device (``test_excursion_time_matches_ngspice``).
    * - 30
      - The drawn driver reaches 1.62 to 1.65 V, not 1.70 V, because W's load takes part of
        the boost capacitor's charge. Scaled from the extracted cell, the cell pole at

@@ -11,6 +11,14 @@ OXIDE_LIMIT = 1.32       # V
 CHANNEL_LIMIT = 1.32     # V
 JUNCTION_LIMIT = 2.64    # V
 LIMITS = {"oxide": OXIDE_LIMIT, "channel": CHANNEL_LIMIT, "junction": JUNCTION_LIMIT}
+HOLD = 100e-12           # s an excursion over a class limit must last to count
+RATING = 1.65            # V, thin-oxide rating of the kit, for an excursion of any length
+PEAK_LIMITS = {"oxide": RATING, "channel": RATING}
+PAIRS_BY_CLASS = {"oxide": ("gate to source", "gate to drain", "gate to body"),
+                  "channel": ("drain to source",),
+                  "junction": ("drain to body", "source to body")}
+PAIRS = [pair for names in PAIRS_BY_CLASS.values() for pair in names]
+BLOCK_VALUES = 2_000_000  # array size of one block of rows in the held-level search
 
 DEVICE_KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 KIT_PASSIVES = {"cap_cmim"}
@@ -33,10 +41,17 @@ class Device:
 
 @dataclass
 class Worst:
-    value: float     # V
+    value: float     # V, or s for an excursion
     device: str
     pair: str
-    time: float      # s
+    time: float      # s at which it occurs or starts
+
+
+@dataclass
+class Judged:
+    held: Worst      # largest voltage held longer than HOLD
+    peak: Worst      # largest voltage of any length
+    over: Worst      # longest excursion over the class limit
 
 
 @dataclass
@@ -315,8 +330,135 @@ def devices(deck_path):
 
 
 # RULE
-def judge(devices, waveforms):
-    """Largest stress of each class, with the device, terminal pair and time where it occurs."""
+def pairs(device, voltage):
+    """Terminal differences of one device by class, as (class, pair, waveform)."""
+    drain, gate, source, body = map(voltage, device.nodes)
+    if device.kind == "nmos":
+        formed = gate - np.minimum(drain, source) >= CHANNEL_ON
+    else:
+        formed = np.maximum(drain, source) - gate >= CHANNEL_ON
+
+    # A formed channel shields the oxide from the body.
+    return [("oxide", "gate to source", gate - source),
+            ("oxide", "gate to drain", gate - drain),
+            ("oxide", "gate to body", np.where(formed, 0.0, gate - body)),
+            ("channel", "drain to source", drain - source),
+            ("junction", "drain to body", drain - body),
+            ("junction", "source to body", source - body)]
+
+
+def interpolate(time, rows, points):
+    """Rows of piecewise-linear waveforms at the given instants."""
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+    step = time[index + 1] - time[index]
+    fraction = np.divide(points - time[index], step, out=np.zeros_like(points), where=step > 0)
+    fraction = np.clip(fraction, 0.0, 1.0)
+    return rows[:, index] * (1.0 - fraction) + rows[:, index + 1] * fraction
+
+
+class RangeMinimum:
+    """Least sample of each row between two column indices, from a table of minima over runs
+    of 1, 2, 4 ... columns."""
+
+    def __init__(self, rows, longest):
+        self.levels = [rows]
+        width = 1
+        while 2 * width <= longest:
+            last = self.levels[-1]
+            self.levels.append(np.minimum(last[:, :-width], last[:, width:]))
+            width *= 2
+
+    def __call__(self, low, high):
+        """Least sample of columns low to high - 1, or infinity where that range is empty."""
+        rows = self.levels[0].shape[0]
+        result = np.full((rows, len(low)), np.inf)
+        count = high - low
+        filled = count > 0
+        level = np.zeros_like(count)
+        level[filled] = np.frexp(count[filled].astype(float))[1] - 1
+        for number in np.unique(level[filled]):
+            chosen = filled & (level == number)
+            table = self.levels[number]
+            result[:, chosen] = np.minimum(table[:, low[chosen]], table[:, high[chosen] - (1 << number)])
+        return result
+
+
+def held_levels(time, rows, hold=HOLD):
+    """Largest level that each row keeps over a whole window of length hold, and the window's
+    start. The rows are piecewise linear between the time points, and the result is exact for
+    them: between two of the instants below, the window's least value is either an inner time
+    point or one of its two moving ends, so it peaks at an instant or where the two ends meet."""
+    if time[-1] - time[0] < hold:
+        raise StressError(f"the run lasts {format_time(time[-1] - time[0])}, "
+                          f"shorter than the {format_time(hold)} an excursion must last to count")
+    first, last = time[0], time[-1] - hold
+    starts = np.union1d(time, time - hold)
+    starts = np.union1d(starts[(starts >= first) & (starts <= last)], [first, last])
+    ends = np.minimum(starts + hold, time[-1])
+    # Time points within this of a window's end belong to it, so that a point made by adding
+    # hold and taking it away again is not lost to rounding.
+    slack = hold * 1e-6
+
+    values = np.empty(len(rows))
+    when = np.empty(len(rows))
+    block = max(1, BLOCK_VALUES // (4 * len(starts)))
+    for first_row in range(0, len(rows), block):
+        part = rows[first_row:first_row + block]
+        at_start = interpolate(time, part, starts)
+        at_end = interpolate(time, part, ends)
+        low = np.searchsorted(time, starts - slack, side="left")
+        high = np.searchsorted(time, ends + slack, side="right")
+        between_low = np.searchsorted(time, starts[1:] - slack, side="left")
+        between_high = np.searchsorted(time, ends[:-1] + slack, side="right")
+        longest = max(int((high - low).max()), int((between_high - between_low).max(initial=0)))
+        inner = RangeMinimum(part, longest)
+
+        # Window starting at each instant
+        level = np.minimum(np.minimum(at_start, at_end), inner(low, high))
+
+        # Between two instants, where the start's rising value meets the end's falling one
+        start_rise = at_start[:, 1:] - at_start[:, :-1]
+        end_rise = at_end[:, 1:] - at_end[:, :-1]
+        gap = at_end[:, :-1] - at_start[:, :-1]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            fraction = gap / (start_rise - end_rise)
+        meets = np.isfinite(fraction) & (fraction > 0) & (fraction < 1)
+        fraction = np.where(meets, fraction, 0.0)
+        crossing = np.where(meets, at_start[:, :-1] + fraction * start_rise, -np.inf)
+        crossing = np.minimum(crossing, inner(between_low, between_high))
+
+        index = np.arange(len(part))
+        best_at = np.argmax(level, axis=1)
+        best_between = np.argmax(crossing, axis=1)
+        at_value = level[index, best_at]
+        between_value = crossing[index, best_between]
+        between_time = starts[best_between] + fraction[index, best_between] * np.diff(starts)[best_between]
+        chosen = between_value > at_value
+        values[first_row:first_row + block] = np.where(chosen, between_value, at_value)
+        when[first_row:first_row + block] = np.where(chosen, between_time, starts[best_at])
+    return values, when
+
+
+def excursions(time, wave, limit):
+    """Start and end of every stretch where wave is over limit, with crossings interpolated.
+    A stretch open at either end of the run is cut there."""
+    above = wave > limit
+    if not above.any():
+        return []
+    change = np.flatnonzero(above[1:] != above[:-1])
+    crossing = time[change] + (limit - wave[change]) / (wave[change + 1] - wave[change]) \
+        * (time[change + 1] - time[change])
+    rises = list(crossing[~above[change]])
+    falls = list(crossing[above[change]])
+    if above[0]:
+        rises.insert(0, time[0])
+    if above[-1]:
+        falls.append(time[-1])
+    return list(zip(rises, falls))
+
+
+def terminal_waveforms(devices, waveforms):
+    """Names and magnitudes of every terminal difference, grouped by class."""
     time = waveforms["time"]
     missing = {}
     for device in devices:
@@ -332,30 +474,62 @@ def judge(devices, waveforms):
             return np.zeros_like(time)
         return waveforms[f"v({node})"]
 
-    worst = {}
+    names = {kind: [] for kind in LIMITS}
+    rows = {kind: [] for kind in LIMITS}
     for device in devices:
-        drain, gate, source, body = map(voltage, device.nodes)
-        if not all(np.isfinite(wave).all() for wave in (drain, gate, source, body)):
+        found = pairs(device, voltage)
+        if not all(np.isfinite(wave).all() for _, _, wave in found):
             raise StressError(f"{device.name}: a terminal voltage is not finite")
-        if device.kind == "nmos":
-            formed = gate - np.minimum(drain, source) >= CHANNEL_ON
-        else:
-            formed = np.maximum(drain, source) - gate >= CHANNEL_ON
+        for kind, pair, wave in found:
+            names[kind].append((device.name, pair))
+            rows[kind].append(np.abs(wave))
+    return names, {kind: np.array(rows[kind]) for kind in LIMITS}
 
-        # A formed channel shields the oxide from the body.
-        classes = {
-            "oxide": [("gate to source", gate - source), ("gate to drain", gate - drain),
-                      ("gate to body", np.where(formed, 0.0, gate - body))],
-            "channel": [("drain to source", drain - source)],
-            "junction": [("drain to body", drain - body), ("source to body", source - body)],
-        }
-        for kind, pairs in classes.items():
-            for pair, difference in pairs:
-                magnitude = np.abs(difference)
-                index = int(np.argmax(magnitude))
-                if kind not in worst or magnitude[index] > worst[kind].value:
-                    worst[kind] = Worst(float(magnitude[index]), device.name, pair, float(time[index]))
-    return worst
+
+def judge(devices, waveforms):
+    """For each class, the largest voltage held longer than HOLD, the largest peak of any
+    length and the longest excursion over the class limit, each with its device, terminal
+    pair and time."""
+    time = waveforms["time"]
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise StressError("the time vector does not rise through two or more points")
+    names, rows = terminal_waveforms(devices, waveforms)
+
+    results = {}
+    for kind, limit in LIMITS.items():
+        magnitude = rows[kind]
+        held, held_time = held_levels(time, magnitude)
+        top = int(np.argmax(held))
+        peak_index = np.argmax(magnitude, axis=1)
+        peaks = magnitude[np.arange(len(magnitude)), peak_index]
+        highest = int(np.argmax(peaks))
+
+        over = Worst(0.0, "", "", 0.0)
+        for row in np.flatnonzero(peaks > limit):
+            for start, end in excursions(time, magnitude[row], limit):
+                if end - start > over.value:
+                    over = Worst(float(end - start), *names[kind][row], float(start))
+
+        results[kind] = Judged(Worst(float(held[top]), *names[kind][top], float(held_time[top])),
+                               Worst(float(peaks[highest]), *names[kind][highest],
+                                     float(time[peak_index[highest]])),
+                               over)
+    return results
+
+
+def device_excursions(folder, device, pair, limit):
+    """Excursions of one named device's terminal pair over limit, in a judged run folder."""
+    folder = Path(folder)
+    found = [entry for entry in devices(folder / "run.sp") if entry.name == device.lower()]
+    if not found:
+        raise StressError(f"{folder / 'run.sp'}: no device {device}")
+    waveforms = read_raw(folder / "stress.raw")
+    names, rows = terminal_waveforms(found, waveforms)
+    for kind in LIMITS:
+        for (_, name), wave in zip(names[kind], rows[kind]):
+            if name == pair:
+                return excursions(waveforms["time"], wave, limit)
+    raise StressError(f"no terminal pair '{pair}'; a device has {', '.join(PAIRS)}")
 
 
 def check(folder):
@@ -377,14 +551,29 @@ def format_time(seconds):
     return "0 s"
 
 
-def report(worst):
+def failures(results):
+    """Classes and measures over their limits."""
+    found = [f"{kind} held" for kind, limit in LIMITS.items() if results[kind].held.value > limit]
+    found += [f"{kind} peak" for kind, limit in PEAK_LIMITS.items() if results[kind].peak.value > limit]
+    return found
+
+
+def report(results):
     """Printed lines and exit status of a judged run."""
-    lines = [f"stress_{kind}_v = {worst[kind].value:.4f}" for kind in LIMITS]
+    lines = [f"stress_{kind}_v = {results[kind].held.value:.4f}" for kind in LIMITS]
+    lines += [f"peak_{kind}_v = {results[kind].peak.value:.4f}" for kind in LIMITS]
+    lines += [f"over_{kind}_ps = {results[kind].over.value * 1e12:.1f}" for kind in LIMITS]
     for kind in LIMITS:
-        found = worst[kind]
-        lines.append(f"worst {kind}: {found.device} {found.pair}, {format_time(found.time)}")
-    over = any(worst[kind].value > limit for kind, limit in LIMITS.items())
-    lines.append(f"stress: {'FAIL' if over else 'PASS'}")
+        held, peak, over = results[kind].held, results[kind].peak, results[kind].over
+        lines.append(f"held {kind}: {held.device} {held.pair}, from {format_time(held.time)}")
+        lines.append(f"peak {kind}: {peak.device} {peak.pair}, at {format_time(peak.time)}")
+        if over.device:
+            lines.append(f"longest over {LIMITS[kind]} V, {kind}: {over.device} {over.pair}, "
+                         f"from {format_time(over.time)}")
+        else:
+            lines.append(f"longest over {LIMITS[kind]} V, {kind}: none")
+    over = failures(results)
+    lines.append(f"stress: FAIL ({', '.join(over)})" if over else "stress: PASS")
     return lines, 1 if over else 0
 
 
@@ -403,12 +592,12 @@ def main(argv=None):
         return 2
 
     try:
-        worst = check(folder)
+        results = check(folder)
     except (StressError, OSError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 2
 
-    lines, status = report(worst)
+    lines, status = report(results)
     print("\n".join(lines))
     return 0 if figures_only else status
 

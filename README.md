@@ -62,7 +62,7 @@ corners) and is never edited or wrapped here. Its last line is the verdict, and 
 | configuration | what it signs off |
 |---|---|
 | `signoff/sca_cell.toml` | the memory cell with its tracking-bandwidth and droop rows, and the primitive test cells |
-| `signoff/sca_chain.toml` | the eight-stage write chain with its interval, write-line and device-stress rows, the chain primitives and the mirror fault |
+| `signoff/sca_chain.toml` | the eight-stage write chain with its interval, write-line, device-stress and peak rows, the chain primitives and the mirror fault |
 | `signoff/sca_write.toml` | eight memory cells written by the eight-stage chain: pedestal spread over the input range at five corners, pedestal mismatch, the input-plate fault |
 | `signoff/sca_row.toml` | the 16-cell capacitor row (`-D cells=64` for the long one): edge cells against the middle cell, the bare MIM row test cell, the dummy and ring faults |
 | `signoff/sca16.toml` | the 16-cell channel against the locked short specification, run in CI |
@@ -79,7 +79,7 @@ The `*.limits.toml` files in `signoff/` are the locked specification, copied unc
 | `icetap build prims --out build/prims` | primitive test cells |
 | `icetap build chain --out build/chain` | eight-stage write chain: one GDS per cell in `build/chain/cells` and `sca_chain8.spice` |
 | `icetap build row --cells 16 --cap 100f --out build/row` | capacitor row of 3 to 1024 cells: one GDS per cell in `build/row/cells` and `sca_row16.spice` |
-| `python3 -m icetap.stress RUN_FOLDER` | device stress check on a testbench run that wrote `stress.raw` (`--figures` prints the figures only) |
+| `python3 -m icetap.stress RUN_FOLDER` | device stress check on a testbench run that wrote `stress.raw`: per class the largest voltage held longer than 100 ps and the largest peak, each with its device (`--figures` prints the figures only) |
 | `icetap merge DIR TOP OUT` | merges the per-cell files under one top cell |
 | `icetap check DIR --layout-only` | own layout rules: each per-cell GDS under 50 KB, and on each merged GDS in DIR a tied dummy at both ends of every capacitor row and a closed ptap ring around its MIM units and storage-node devices |
 | `signoff sim signoff/voltage_plan.toml BENCH --schematic` | a voltage-plan study deck at the five corners |

@@ -51,10 +51,11 @@ router (`icetap/prims/row.py`), with Metal2 tracks in a channel above and below 
 **Stage.** Two current-starved inverters carry the pulse, so each edge of it sees one rising
 and one falling transition per stage. Both rails are starved: the mirror sinks ISTARVE in an
 NMOS diode whose gate line starves the pull-downs, and a 1:1 leg feeds a PMOS diode whose gate
-line VBP starves the pull-ups. Each starving device carries 12 times ISTARVE. The middle node
-drives the write driver through a small inverter, and the output carries a dummy inverter of
-the same size, so both nodes see the same gate load. The dummy's output, buffered, is the
-stage's TAP.
+line VBP starves the pull-ups. Each starving device carries 14 times ISTARVE, the mirror's
+default ratio (`MIRROR_RATIO` in `icetap/prims/mirror.py`), which the chain passes on. The
+middle node drives the write driver through a small inverter, and the output carries a dummy
+inverter of the same size, so both nodes see the same gate load. The dummy's output,
+buffered, is the stage's TAP.
 
 **Head.** A rising WSTART makes a pulse seven inverter delays long that sets the run latch.
 The latch output, through two starved inverters that shape its edges like a stage's, is the
@@ -115,6 +116,35 @@ cell's switch opens. With a 150 Ω stand-in for Sin and INB the spread over the 
 is at most 1.53 mV (fast_hot) against the specification's 2 mV, and the cell-to-cell
 standard deviation of the pedestal is under 0.07 mV. `doc/signoff_notes.md` holds the
 figures.
+
+## Device stress
+
+`icetap/stress.py` judges every MOS device of a testbench on the node voltages that the
+deck writes to `stress.raw`, and runs as the testbench's post script. For each device it
+forms the terminal differences of the three classes of the stress rule. Gate to body counts
+only while the channel is off, that is while the gate is less than 0.6 V past the nearer
+diffusion. Per class it prints three figures, and names the device, terminal pair and time of
+each:
+
+| figure | meaning | limit |
+|---|---|---|
+| `stress_CLASS_v` | largest voltage that a device keeps over a whole window of 100 ps | 1.32 V oxide and channel, 2.64 V junction |
+| `peak_CLASS_v` | largest voltage of any length | 1.65 V oxide and channel |
+| `over_CLASS_ps` | longest excursion over the class limit | printed only |
+
+The 1.65 V is the VGS rating of the thin-oxide NMOS and PMOS in the *SG13G2 Process
+Specification* (sections 2.1 and 2.2, at 125 °C). That document rates VGS only. The rule
+applies the same figure from drain to source, which stays under the drain breakdown it lists
+for the 0.13 µm devices (at least 2.0 V for NMOS and 2.2 V for PMOS).
+
+The waveforms are taken as piecewise linear between ngspice's time points, and the held level
+is exact for them. A window's least value lies at one of its inner time points or at one of
+its two ends, so only windows that start at a time point, at a time point less 100 ps, or
+where the rising value at the start meets the falling value at the end need to be visited. An
+excursion still over the limit when the run ends counts for the time it has lasted. A missing,
+empty, truncated or complex raw file, one without a time vector, a time vector that runs
+backwards, a run shorter than 100 ps and a device node without a vector stop the check with
+exit status 2.
 
 ## Rules for the parts not built yet
 

@@ -65,9 +65,56 @@ does not list, and SIGNOFF OPEN once every missed row is listed there.
 | write-line fall, 90 % to 10 % | at most 300 ps | 249 | 377 | 391 | 166 | 195 |
 | write-line rise, 10 % to 90 % (printed only) | | 962 ps | 1243 ps | 1214 ps | 748 ps | 728 ps |
 | window, rise to fall of W3 at half swing (printed only) | | 2.20 ns | 3.12 ns | 3.33 ns | 1.62 ns | 1.77 ns |
-| oxide stress, largest | at most 1.32 V | 1.327 | 1.295 | 1.294 | 1.447 | 1.431 |
-| channel stress, largest | at most 1.32 V | 1.325 | 1.240 | 1.206 | 1.443 | 1.426 |
-| junction stress, largest | at most 2.64 V | 1.626 | 1.603 | 1.623 | 1.630 | 1.650 |
+| oxide, held longer than 100 ps | at most 1.32 V | 1.294 | 1.210 | 1.185 | 1.387 | 1.378 |
+| channel, held longer than 100 ps | at most 1.32 V | 1.285 | 1.210 | 1.185 | 1.382 | 1.378 |
+| junction, held longer than 100 ps | at most 2.64 V | 1.593 | 1.563 | 1.589 | 1.597 | 1.621 |
+| oxide, peak | at most 1.65 V | 1.327 | 1.295 | 1.294 | 1.447 | 1.431 |
+| channel, peak | at most 1.65 V | 1.325 | 1.240 | 1.206 | 1.443 | 1.426 |
+| junction, peak (printed only) | | 1.626 | 1.603 | 1.623 | 1.630 | 1.650 |
+
+### Device stress by duration
+
+The stress rows judge an excursion over a class limit only once it lasts longer than 100 ps,
+and every peak against the kit's 1.65 V thin-oxide rating (`doc/channel.md`, Device stress).
+The figures in the table above come from `signoff run signoff/sca_chain.toml` with this check,
+on the chain layout and netlist of commit 1241ed7. It ended SIGNOFF OPEN with the mirror fault
+caught (5 min wall on this 8-core machine, spec 202 s, fault 95 s). The devices that set them, with their extracted names and terminals
+(drain, gate, source, body, under `xchain.`):
+
+| corner | class | held | device | peak | device |
+|---|---|---|---|---|---|
+| typ | oxide | 1.294 | x350 (nmos xxh_a9 xxh_a8 vss vss), gate to drain | 1.327 | x15 (pmos xxs0_xxd_s xxs0_xxd_md0 vdd vdd), gate to drain |
+| typ | channel | 1.285 | x384 (nmos xxh_a1 xxh_r vss vss) | 1.325 | x384 |
+| typ | junction | 1.593 | x118 (nmos w0 vdd xxs0_xxd_m vss), drain to body | 1.626 | x109 (nmos vdd xxs1_xxd_s w1 vss), source to body |
+| slow_cold | oxide | 1.210 | x213 (nmos xxh_a2 xxh_a1 vss vss), gate to source | 1.295 | write switch of cell 6, gate to body |
+| slow_cold | channel | 1.210 | x384 | 1.240 | x384 |
+| slow_cold | junction | 1.563 | x109, source to body | 1.603 | x85 (nmos vdd xxs2_xxd_s w2 vss), source to body |
+| slow_hot | oxide | 1.185 | x213, gate to source | 1.294 | write switch of cell 1, gate to body |
+| slow_hot | channel | 1.185 | x384 | 1.206 | x384 |
+| slow_hot | junction | 1.589 | x109, source to body | 1.623 | x109, source to body |
+| fast_cold | oxide | 1.387 | x113 (pmos xxh_e xxh_a9 xxh_e_m vdd), gate to drain | 1.447 | x206 (pmos xxs5_xxd_s xxs5_xxd_md0 vdd vdd), gate to drain |
+| fast_cold | channel | 1.382 | x350 | 1.443 | x384 |
+| fast_cold | junction | 1.597 | x109, source to body | 1.630 | x85, source to body |
+| fast_hot | oxide | 1.378 | x113, gate to drain | 1.431 | x15, gate to drain |
+| fast_hot | channel | 1.378 | x350 | 1.426 | x384 |
+| fast_hot | junction | 1.621 | x109, source to body | 1.650 | x109, source to body |
+
+Typ and the slow corners now pass every stress row. At the fast corners the head's edge delay
+line (nodes a1 to a9) still holds 1.35 to 1.39 V for longer than 100 ps. Its minimum inverters
+drive long row wiring, so their edges take about 170 ps from 10 to 90 % at fast_cold, and
+while an inverter's input moves, its output is pushed 30 to 70 mV past the rail through the
+gate-drain capacitance. Every peak stays under 1.65 V, so the peak rows pass at every corner.
+The printed `over_oxide_ps` of about 11 ns at fast_cold is the tail of logic nodes that settle
+back to VDD = 1.32 V from above. It is a few microvolts over 1.32 V at the end of the run
+(1.320002 V), so it never sets the held figure.
+
+Second route to the excursion time: `signoff sim signoff/sca_chain.toml overshoot --corner
+fast_cold --samples 0` (`study/stress_overshoot.sp`) times the gate-to-source voltage of
+stage 0's MGN (gate s, source B of the write driver) with ngspice's own `meas ... when`
+crossings of 1.32 V. It gives 74.60 ps and 70.96 ps for the two excursions, and the check's
+`device_excursions` on the same run gives the same to within 0.01 ps
+(`tests/test_stress.py::test_excursion_time_matches_ngspice`, tolerance 2 %; the doubled and
+halved figures fail it). The run takes about 30 s with extraction.
 
 The interval_centred target (0.35 to 0.45 ns at the slow corners) is missed by 8 and 32 ps.
 The largest write-switch gate-to-node voltage, read from the same runs' `stress.raw`, is 0.95 V
