@@ -9,3 +9,7 @@ xc inb x cap_cmim w={side} l={side}
 xw x wl vc vss sg13_lv_nmos w={ww} l=0.13u
 xr x rl rdb vss sg13_lv_nmos w={wr} l=0.13u
 .ends memcell
+* PMOS capacitor: gate g over the well w, whose diffusions are tied to it
+.subckt pcap g w wc=12u
+xp w g w w sg13_lv_pmos w={wc} l=2u ng=2
+.ends pcap

@@ -129,6 +129,77 @@ def test_row_refuses_a_port_with_no_pin():
         row2.finish()
 
 
+def test_row_puts_a_port_column_where_asked():
+    from icetap.prims.row import Row
+
+    row = Row(Library(), "asked", ["A", "Y", "VSS"], columns={"Y": 3000})
+    row.tie("VSS")
+    row.nmos("Y", "A", "VSS", "VSS", 500)
+    assert row.finish().port("Y").box.center().x == 3000
+
+
+def test_row_refuses_an_asked_column_on_another():
+    from icetap.prims.row import Row
+
+    row = Row(Library(), "crowded", ["A", "Y", "VSS"], columns={"Y": 3000, "A": 3300})
+    row.tie("VSS")
+    row.nmos("Y", "A", "VSS", "VSS", 500)
+    with pytest.raises(ValueError, match="no room for the column of"):
+        row.finish()
+
+
+# COLUMN OF ROWS
+def _column(reach, x):
+    from icetap.prims.column import Column
+
+    column = Column(Library(), "stack", reach, x)
+    low = column.row(["A", "N", "VSS"])
+    low.tie("VSS")
+    low.nmos("N", "A", "VSS", "VSS", 500)
+    high = column.row(["N", "Y", "VSS"])
+    high.tie("VSS")
+    high.nmos("Y", "N", "VSS", "VSS", 500)
+    return column
+
+
+def test_column_joins_rows_on_one_riser_per_net():
+    x = {"A": 400, "N": 1000, "Y": 1600, "VSS": 2200}
+    column = _column({"A": "bottom", "Y": "top", "VSS": "both"}, x)
+    canvas, risers, body = column.finish()
+    assert {net: box.center().x for net, box in risers.items()} == x
+    assert risers["A"].bottom == 0 and risers["Y"].top == body.top
+    assert risers["VSS"].bottom == 0 and risers["VSS"].top == body.top
+    assert risers["N"].bottom >= 0 and risers["N"].top < body.top
+    assert column.circuit.ports == ["A", "Y", "VSS"]
+    assert len(column.circuit.devices) == 2
+
+
+def test_column_refuses_a_net_in_one_row_that_is_no_port():
+    x = {"A": 400, "N": 1000, "Y": 1600, "VSS": 2200}
+    with pytest.raises(ValueError, match="reaches one row only"):
+        _column({"Y": "top", "VSS": "both"}, x).finish()
+
+
+def test_column_refuses_a_net_without_a_riser():
+    with pytest.raises(ValueError, match="no riser x"):
+        _column({"A": "bottom"}, {"A": 400, "VSS": 2200})
+
+
+# READ-LINE DRIVER
+def test_read_driver_fits_the_cell_pitch():
+    from icetap.prims.boost import read_driver
+    from icetap.sca.cell import sca_cell
+
+    library = Library()
+    driver = read_driver(library)
+    assert driver.bbox().width() <= sca_cell(library).bbox().width()
+    assert driver.circuit.ports == ["P", "L", "VC", "VB", "VH", "VDD", "VSS"]
+    assert {port.name for port in driver.ports} == set(driver.circuit.ports)
+    widths = {device.name: device.params["w"] for device in driver.circuit.devices}
+    assert widths["L_R1"] == pytest.approx(24e-6)
+    assert read_driver(library, 18000).circuit.devices != driver.circuit.devices
+
+
 @pytest.mark.parametrize("fingers, metal", [(1, "Metal1"), (2, "Metal2"), (3, "Metal2")])
 def test_drain_of_a_multi_finger_device_leaves_on_metal2(fingers, metal):
     # A lone drain stripe between two sources cannot drop on Metal1 past the source strap.

@@ -113,6 +113,39 @@ def mim_dummy(library, capacitance, tie_y, gap=tech.MX_E, rails=()):
     return library.once(name, draw)
 
 
+def mim_feedback(library, capacitance, tie_y, rail, gap=tech.MX_E):
+    """The feedback capacitor Cf: a MIM unit like Ci with its TopMetal1 plate on RDB, through a
+    via stack to the RDB rail (name, bottom, top on Metal2), and its Metal5 plate on AOUT.
+
+    The footprint is gap on the left of the Metal5 plate, so the plate keeps the wide-line
+    Metal5 space from the input bus of the cell before it, and the width of a cell."""
+    from icetap.prims.tie import ptap
+    from icetap.prims.via import PAD
+
+    unit = cmim_unit(library, capacitance)
+    plate = unit.bbox().width()
+    net, rail_bottom, rail_top = rail
+    name = f"mim_feedback_{unit.name}_t{tie_y}_g{gap}_{net}{rail_bottom}"
+
+    def draw(name):
+        canvas = Canvas(library, name)
+        ports = {p.name: p for p in canvas.place(unit)}
+        stack = plate_stack(canvas, ports)
+        if rail_bottom < stack.y + PAD["Metal2"]:
+            raise ValueError(f"mim_feedback: the {net} rail at {rail_bottom} nm overlaps the plate stack")
+        half = tech.MX_A // 2
+        canvas.box("Metal2", stack.x - half, stack.y, stack.x + half, rail_top)
+        canvas.pin(net, "Metal2", canvas.box("Metal2", -gap, rail_bottom, plate, rail_top))
+        tie = canvas.place(ptap(library, plate + gap), -gap, tie_y)[0]
+        canvas.pin("VSS", "Metal1", tie.box)
+        canvas.pin("AOUT", "Metal5", ports["MINUS"].box)
+        circuit = Circuit(name, [net, "AOUT"])
+        circuit.merge(unit.circuit, "C", {"PLUS": net, "MINUS": "AOUT"})
+        return canvas.prim(circuit, abutment=db.Box(-gap, 0, plate, tie.box.top))
+
+    return library.once(name, draw)
+
+
 def cmim_row(library, n, capacitance=100e-15, dummies=1):
     """n MIM units on one Metal5 plate (MINUS) at the unit pitch, with dummies tied units at
     each end. Ports: PLUS0 to PLUSn-1, MINUS and VSS."""

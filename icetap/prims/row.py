@@ -61,10 +61,11 @@ class Item:
 class Row:
     """Collects devices and smaller row cells, then places and routes them."""
 
-    def __init__(self, library, name, ports, wide=(), quiet=()):
+    def __init__(self, library, name, ports, wide=(), quiet=(), columns=None):
         self.library = library
         self.wide = set(wide)                    # nets drawn on wide tracks
         self.quiet = set(quiet)                  # nets on lanes of their own, next to the row
+        self.fixed = dict(columns or {})         # net -> x of its Metal3 column, where a stack asks
         self.name = name
         self.ports = list(ports)
         self.circuit = Circuit(name, ports)
@@ -197,7 +198,11 @@ class Row:
             if net in ports or len(sides) == 2:
                 through = "top" in sides
                 target = sorted(p.x for p in nets[net])[len(nets[net]) // 2]
-                columns[net] = _free_column(target, taken, blocked if through else [], top)
+                if net in self.fixed:
+                    columns[net] = _fixed_column(self.name, net, self.fixed[net], taken,
+                                                 blocked if through else [])
+                else:
+                    columns[net] = _free_column(target, taken, blocked if through else [], top)
                 taken.append(columns[net])
 
         lanes, quiet_lanes = {}, {}
@@ -263,6 +268,14 @@ class Row:
                 if label:
                     y = track_y[("bottom", net)]
                     canvas.pin(net, "Metal2", db.Box(x - HALF, y - TRACK // 2, x + HALF, y + TRACK // 2), label=True)
+
+
+def _fixed_column(name, net, x, taken, blocked):
+    """The asked x of a column, which must be off every other column and blocked span."""
+    if any(abs(x - other) < COLUMN_PITCH for other in taken) or \
+            any(low - COLUMN_PITCH < x < high + COLUMN_PITCH for low, high in blocked):
+        raise ValueError(f"{name}: no room for the column of {net} at x = {x} nm")
+    return x
 
 
 def _free_column(target, taken, blocked, right_end):

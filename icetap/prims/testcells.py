@@ -6,7 +6,7 @@ from icetap.prims import Canvas
 from icetap.prims.cmim import cmim_row, cmim_unit
 from icetap.prims.mos import nmos, pmos
 from icetap.prims.tie import TIE, guard_ring, ntap, ptap
-from icetap.prims.boost import write_driver
+from icetap.prims.boost import read_driver, write_driver
 from icetap.prims.mirror import mirror
 from icetap.prims.starved import starved_inv
 from icetap.prims.tgate import tgate
@@ -105,4 +105,15 @@ def transmission_gate(library):
     return _wrapped(library, "test_tgate", tgate(library, 2000, 4000))
 
 
-TEST_CELLS += [starved, bias_mirror, driver, transmission_gate]
+def read_line_driver(library):
+    prim = read_driver(library)
+    canvas = Canvas(library, "test_read_driver")
+    ports = canvas.place(prim)
+    circuit = Circuit(canvas.cell.name, prim.circuit.ports)
+    circuit.instance(prim.circuit, "X1", {p: p for p in prim.circuit.ports})
+    for port in ports:
+        canvas.pin(port.name, port.metal, port.box, label=True)
+    return canvas.prim(circuit)
+
+
+TEST_CELLS += [starved, bias_mirror, driver, transmission_gate, read_line_driver]
