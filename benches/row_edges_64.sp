@@ -3,13 +3,18 @@ capacitor row: edge cells against the middle cell
 * The first, middle and last cells of the row track INB at mid-range from an ideal source,
 * write gates at VC + VH, every other write gate and every read gate at 0. The -3 dB point of
 * v(inb) - v(x) of each, and its storage-node capacitance from a second AC run with all write
-* gates at 0 and 1 A at 1 MHz into the node, INB held.
+* gates at 0 and 1 A at 1 MHz into the node, INB held. The read selects, RST and SBUS_EN are
+* low, so every read driver holds its line at 0.
 
 .param gate={vc + vh}
 .param probe=0
 vinb inb 0 dc {(vin_lo + vin_hi) / 2} ac {1 - probe}
 vvc vc 0 {vc}
 vrdb rdb 0 {vr}
+vaout aout 0 {vr}
+vvb vb 0 {vb}
+vvh vh 0 {vh}
+vdd vdd 0 {vdd}
 vwon won 0 {gate * (1 - probe)}
 vss vss 0 0
 iprobe_first 0 x0 dc 0 ac {probe}
@@ -17,10 +22,15 @@ iprobe_middle 0 x32 dc 0 ac {probe}
 iprobe_last 0 x63 dc 0 ac {probe}
 
 * DUT
-xrow inb vc rdb won 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 won 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 won 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 x0 x32 x63 vss sca_row64
+xrow inb vc rdb aout vb vh 0 0 won 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 won 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 won 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 x0 x32 x63 vdd vss sca_row64
+
+* With the read drivers in the row, the operating point at slow_cold does not converge with the
+* default solver; KLU, with 1 Tohm from every node to ground for the storage nodes that no
+* switch holds, finds it. At 1 MHz 1 Tohm is a millionth of a 100 fF node's reactance.
+.options rshunt=1e12 klu
 
 .control
 * TRACKING

@@ -6,6 +6,7 @@ from typing import NamedTuple
 import sympy as sp
 
 from icetap import tech
+from icetap.sca.cell import READ_W, WRITE_W
 
 # MODEL CARD, sg13g2_lv_nmos_psp at tt
 OXIDE_THICKNESS = 2.2404e-9  # toxo, m
@@ -373,8 +374,8 @@ def net_devices(path, net):
 
 # PEDESTAL OF OUR CELL
 VC = 0.70
-WRITE_WIDTH = 1.5e-6
-READ_WIDTH = 1.0e-6
+WRITE_WIDTH = WRITE_W * 1e-9
+READ_WIDTH = READ_W * 1e-9
 MIM_SIDE = 8.11e-6
 LEVELS = tuple(0.3 + 0.1 * level for level in range(7))
 
@@ -462,3 +463,55 @@ def input_plate_pedestals(gate_high, slew, levels=LEVELS):
 def input_plate_spread(gate_high, slew, levels=LEVELS):
     figures = [pedestal.across_change for pedestal in input_plate_pedestals(gate_high, slew, levels)]
     return max(figures) - min(figures)
+
+
+# READ-OUT GAIN
+# Eqs. 3.4 to 3.8 of the thesis worked for our read-out, where the storage node's charge moves
+# into Cf with INB held at VB, in place of C_i switched across the amplifier (eq. 3.10). With
+# C_pi on the storage node and C_rdb on the read bus, both to fixed nodes, and the amplifier's
+# open-loop gain G:
+#   A = (C_i / C_f) / (1 + (1 + (C_i + C_pi + C_rdb) / C_f) / G)
+c_bus = sp.Symbol("C_rdb", positive=True)
+read_gain_expression = (c_sampling / c_feedback) / (1 + (1 + (c_sampling + c_parasitic + c_bus) / c_feedback)
+                                                   / open_loop)
+VR = 0.58
+
+
+def read_gain(sampling, feedback, node=0.0, bus=0.0, open_loop_gain=math.inf):
+    """Gain of a cell read into Cf; capacitances in farads."""
+    symbols = _cell_symbols("read_gain", {"sampling": sampling, "feedback": feedback, "parasitic": node,
+                                          "read_overlap": 0.0, "read_channel": 0.0})
+    if not feedback > 0:
+        raise ValueError(f"read_gain: feedback must be positive, not {feedback!r}")
+    if bus < 0 or not math.isfinite(bus):
+        raise ValueError(f"read_gain: bus must be a capacitance of 0 or more, not {bus!r}")
+    if isinstance(open_loop_gain, bool) or not isinstance(open_loop_gain, numbers.Real) or not open_loop_gain > 0:
+        raise ValueError(f"read_gain: open_loop_gain must be a positive number, not {open_loop_gain!r}")
+    symbols[c_bus] = bus
+    symbols[open_loop] = sp.oo if math.isinf(open_loop_gain) else open_loop_gain
+    return float(read_gain_expression.subs(symbols))
+
+
+class ReadCapacitances(NamedTuple):
+    sampling: float  # C_i: the MIM unit and the storage node's wiring to INB
+    feedback: float  # C_f: its MIM unit and the wiring from RDB to AOUT
+    node: float  # C_pi: the storage node's other wiring and its two diffusions
+    bus: float  # C_rdb: the read bus's other wiring and the diffusions on it
+
+
+def read_capacitances(path, node="X8", bus="RDB", output="AOUT"):
+    """Capacitances of read_gain from an extracted row with its read end, diffusions at VR."""
+    node_devices, bus_devices = net_devices(path, node), net_devices(path, bus)
+    node_mims = [device for device in node_devices if device.kind == "cap_cmim"]
+    bus_mims = [device for device in bus_devices if device.kind == "cap_cmim" and device.other == output]
+    if len(node_mims) != 1 or len(bus_mims) != 1:
+        raise ValueError(f"{path}: {node} needs one cap_cmim and {bus} one to {output}")
+    plate = node_mims[0].other
+    node_coupling, bus_coupling = net_coupling(path, node), net_coupling(path, bus)
+    diffusion = lambda devices: sum(junction_capacitance(device.area, device.perimeter, device.width, VR)
+                                    for device in devices if device.kind == "nmos")
+    return ReadCapacitances(
+        mim_capacitance(node_mims[0].width, node_mims[0].length) + node_coupling.get(plate, 0.0),
+        mim_capacitance(bus_mims[0].width, bus_mims[0].length) + bus_coupling.get(output, 0.0),
+        sum(value for other, value in node_coupling.items() if other != plate) + diffusion(node_devices),
+        sum(value for other, value in bus_coupling.items() if other != output) + diffusion(bus_devices))

@@ -57,10 +57,13 @@ def test_64_cell_row_files(tmp_path):
     top = layout.cell("sca_row64")
     cells = [inst for inst in top.each_inst() if inst.cell.name == "sca_cell"]
     dummies = [inst for inst in top.each_inst() if inst.cell.name.startswith("mim_dummy")]
-    assert len(cells) == 64 and len(dummies) == 2
+    drivers = [inst for inst in top.each_inst() if inst.cell.name.startswith("read_driver")]
+    feedback = [inst for inst in top.each_inst() if inst.cell.name.startswith("mim_feedback")]
+    assert len(cells) == 64 and len(dummies) == 2 and len(drivers) == 66 and len(feedback) == 1
     labels = {shape.text.string for layer in layout.layer_indexes()
               for shape in top.shapes(layer).each() if shape.is_text()}
-    assert {"INB", "VC", "RDB", "VSS", "X0", "X32", "X63", "W0", "W63", "R0", "R63"} <= labels
+    assert {"INB", "VC", "RDB", "AOUT", "VB", "VH", "RST", "SBUS_EN", "VDD", "VSS", "X0", "X32", "X63",
+            "W0", "W63", "R0", "R63"} <= labels
     assert "X1" not in labels
 
 
@@ -69,10 +72,16 @@ def test_row_circuit():
     library = Library()
     top = row(library, 5)
     circuit = top.circuit
-    assert circuit.ports == ["INB", "VC", "RDB", *[f"W{k}" for k in range(5)], *[f"R{k}" for k in range(5)],
-                             "X0", "X2", "X4", "VSS"]
+    assert circuit.ports == ["INB", "VC", "RDB", "AOUT", "VB", "VH", "RST", "SBUS_EN",
+                             *[f"W{k}" for k in range(5)], *[f"R{k}" for k in range(5)], "X0", "X2", "X4", "VDD", "VSS"]
     names = [inst.name for inst in circuit.instances]
-    assert names == [f"C{k}" for k in range(5)] + ["DL", "DR"]
+    assert names == [f"C{k}" for k in range(5)] + ["CF", "DL", "DR"] + [f"D{k}" for k in range(5)] + \
+        ["DRST", "DSBUS_EN", "SW"]
+    lines = {inst.name: inst.nets[inst.circuit.ports.index("R")] for inst in circuit.instances if inst.name.startswith("C")
+             and inst.name != "CF"}
+    drives = {inst.name: inst.nets[inst.circuit.ports.index("L")] for inst in circuit.instances
+              if inst.name.startswith("D") and inst.name not in ("DL", "DR")}
+    assert [lines[f"C{k}"] for k in range(5)] == [drives[f"D{k}"] for k in range(5)]
     assert probed(5) == [0, 2, 4] and probed(16) == [0, 8, 15]
 
 

@@ -361,3 +361,107 @@ def test_input_plate_spread_ignores_level_order():
     forward = sizing.input_plate_spread(1.617, 5.19e9, (0.3, 0.6, 0.9))
     assert sizing.input_plate_spread(1.617, 5.19e9, (0.9, 0.6, 0.3)) == pytest.approx(forward)
     assert forward > 0
+
+
+# READ-OUT GAIN
+READ_CASE = ROOT / "tests" / "cases" / "sizing" / "read_end.spice"
+MIM = sizing.mim_capacitance(8e-6, 8e-6)
+
+
+def test_read_end_capacitances():
+    found = sizing.read_capacitances(READ_CASE)
+    junction = lambda area, perimeter, w: sizing.junction_capacitance(area, perimeter, w, sizing.VR)
+    assert found.sampling == pytest.approx(MIM + 0.5e-15)
+    assert found.feedback == pytest.approx(MIM + 0.2e-15)
+    assert found.node == pytest.approx(1e-15 + junction(0.5e-12, 3.6e-6, 1.5e-6) + junction(0.6e-12, 4.6e-6, 2e-6))
+    assert found.bus == pytest.approx(2.3e-15 + junction(0.6e-12, 4.6e-6, 2e-6) + junction(1.2e-12, 8.6e-6, 4e-6))
+
+
+def test_read_gain_is_the_capacitor_ratio_with_an_ideal_amplifier():
+    assert sizing.read_gain(100e-15, 80e-15) == pytest.approx(1.25)
+    assert sizing.read_gain(80e-15, 100e-15) == pytest.approx(0.8)
+    finite = sizing.read_gain(100e-15, 100e-15, node=5e-15, bus=50e-15, open_loop_gain=100)
+    assert finite == pytest.approx(1 / (1 + 2.55 / 100))
+
+
+@pytest.mark.parametrize("arguments", [(-1e-15, 1e-13), (1e-13, 0), (1e-13, 1e-13, 0, -1e-15),
+                                       (1e-13, 1e-13, 0, 0, 0), (1e-13, 1e-13, 0, 0, True)])
+def test_read_gain_refuses_bad_input(arguments):
+    with pytest.raises(ValueError):
+        sizing.read_gain(*arguments)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X1 RDB AOUT cap_cmim", "X1 RDB VSS cap_cmim", "RDB one to AOUT"),
+    ("Cw2 RDB AOUT__n0 0.2f", "Cw2 RDB AOUT__n0 2x", "not a SPICE number"),
+    ("as=1.2p ps=8.6u ", "", "device without as"),
+    ("Cw0 INB X8 0.5f\nCw1 VSS X8__t0 1f\n", "", "no wiring capacitance on X8"),
+])
+def test_bad_read_end_fails(tmp_path, old, new, message):
+    path = tmp_path / "read_end.spice"
+    text = READ_CASE.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ValueError, match=message):
+        sizing.read_capacitances(path)
+
+
+def test_read_end_with_a_second_mim_on_the_node_fails(tmp_path):
+    path = tmp_path / "read_end.spice"
+    path.write_text(READ_CASE.read_text().replace("Cw0 INB X8 0.5f", "X9 X8 VSS cap_cmim l=8u w=8u\nCw0 INB X8 0.5f"))
+    with pytest.raises(ValueError, match="X8 needs one cap_cmim"):
+        sizing.read_capacitances(path)
+
+
+def test_missing_read_end_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no extracted netlist"):
+        sizing.read_capacitances(tmp_path / "missing.spice")
+
+
+# READ-OUT GAIN AGAINST THE BENCH
+# The mean gain of benches/read.sp at typ on the extracted 16-cell row against the predictions
+# filled from the same extraction, compared on the loss 1 - A.
+EXTRACTED_ROW = ROOT / "build" / "extracted" / "sca_row16.spice"
+
+
+@pytest.fixture(scope="module")
+def read_bench(tmp_path_factory):
+    run(["make", "row"], 900)
+    run(["signoff", "extract", "signoff/sca_read.toml", "sca_row16"], 600)
+    out = tmp_path_factory.mktemp("read")
+    printed = run(["signoff", "sim", "signoff/sca_read.toml", "read", "--corner", "typ", "--samples", "0",
+                   "--out", str(out)], 1800, judged=True)
+    return figure(printed, "gain_mean"), sizing.read_capacitances(EXTRACTED_ROW)
+
+
+def read_loss(found, scale=1.0):
+    return scale * (1 - sizing.read_gain(found.sampling, found.feedback, found.node, found.bus, 1e4))
+
+
+def thesis_loss(found, scale=1.0):
+    return scale * (1 - sizing.cell_gain(found.sampling, found.feedback, found.node, open_loop_gain=1e4))
+
+
+# Listed misses. Eq. 3.10 of the thesis is the gain of its own read, where the storage
+# capacitor is switched across the amplifier, A = C_i / (C_i + C_f); the row moves the storage
+# node's charge into Cf instead, so the equation's loss is about half the signal. read_gain is
+# the same derivation for the row's read and gives a loss of about 1.2 %; the bench loses about
+# 3.8 % with the drawn write-line edges, the rest in the write (later cells' kicks on INB while
+# the 1 ns write-line rises overlap), and about 1.0 % with 100 ps edges.
+@pytest.mark.xfail(strict=True, reason="eq. 3.10 is the thesis's flip-around read, not the row's charge transfer")
+def test_thesis_gain_matches_read_bench(read_bench):
+    gain, found = read_bench
+    assert within_factor(thesis_loss(found), 1 - gain)
+
+
+@pytest.mark.xfail(strict=True, reason="the bench loses about 3 times read_gain's 1.2 %, most of it in the write")
+def test_read_gain_matches_read_bench(read_bench):
+    gain, found = read_bench
+    assert within_factor(read_loss(found), 1 - gain)
+
+
+@pytest.mark.parametrize("scale", [2, -1])
+def test_scaled_or_flipped_read_loss_is_caught(read_bench, scale):
+    gain, found = read_bench
+    assert not within_factor(read_loss(found, scale), 1 - gain)
+    assert not within_factor(thesis_loss(found, scale), 1 - gain)

@@ -12,7 +12,7 @@ PORTS = ["INB", "X", "VC", "RDB", "W", "R", "VSS"]
 
 # Sizes from the voltage-plan study
 WRITE_W = 1500
-READ_W = 1000
+READ_W = 2000
 SWITCH_L = 130
 
 
