@@ -8,7 +8,9 @@ the plan and the specification, and were then simulated at schematic level. Rows
 the design review of the fixed boost reference that the voltage-plan study proposed (VH =
 1.2 V in place of VDD). That review had only the requirements, the plan and the proposed
 change, and ran single devices and one cell on the kit's models in ngspice. Rows 24 to 31 are
-the design review of the write chain and its bootstrapped driver (plan step 2).
+the design review of the write chain and its bootstrapped driver (plan step 2). Rows 32 to 37
+are the design review of the read end of the capacitor row (plan step 4), and row 38 was found
+by the read testbench on the extracted row.
 
 Where a test does not exist yet, the row names the step of the plan's order of work that adds
 it. Figures in rows 1 to 15 are the hand calculations and single-device runs behind the
@@ -123,7 +125,10 @@ Findings
        0.3 % limit.
      - high
      - Read lines boosted like the write lines, so the switch settles within the read cycle.
-     - Voltage-plan study (``settle``), step 6: gain_sigma row.
+     - Voltage-plan study (``settle``); the drawn read drivers and the 2 µm read switch on the
+       extracted 16-cell row, ``benches/read.sp`` in ``signoff/sca_read.toml``: rows
+       ``read_residual`` (at most 100 µV over the last 300 ps, met at every corner) and
+       ``gain_sigma``; step 6: the channel's gain_sigma row.
    * - 12
      - A hold node at 0.2 V leaks 4.9 pA/µm through the write switch and 3.6 pA/µm through
        the read switch at fast_hot, 2.8 mV of droop for 2 + 1.4 µm against 2 mV.
@@ -155,7 +160,8 @@ Findings
        the input-referred figures grow.
      - medium
      - Offset, pattern_disturb and noise are divided by the mean gain of the channel.
-     - Step 6 (offset and pattern testbenches) and step 7 (noise testbench).
+     - ``benches/read.sp`` divides offset_sigma_mv and residual_uv by the row's mean gain
+       (``signoff/sca_read.toml``); step 6 (pattern testbench) and step 7 (noise testbench).
    * - 16
      - While SIN_EN is high and the channel waits for WSTART, only the boost capacitor holds
        the gate of Sin at IN + VH, and the plan sets no bound on the wait. At fast_hot a
@@ -176,7 +182,9 @@ Findings
        released before SIN_EN rises), so a cell's state at switch-on no longer depends on the
        last pass.
      - ``signoff sim signoff/review_cases.toml old_contents --schematic --corner
-       typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2``, step 6: old-contents testbench.
+       typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2``; the clear through the drawn Trst,
+       Sbus and read drivers opens every run of ``benches/read.sp`` on the extracted row
+       (``signoff/sca_read.toml``); step 6: old-contents testbench.
 
    * - 18
      - With a fixed boost of 1.2 V the gate-to-node voltage of a tracking write switch stays
@@ -194,10 +202,13 @@ Findings
      - The locked corners vary VDD only, so no sign-off run sees a VH error. With VH 5 % high
        at 1.2 V the two-step read drive reaches 1.36 V from gate to node at slow_cold.
      - medium
-     - VH = 1.0 V leaves more margin (the read gate reaches at most 1.14 V at nominal VH). The
-       tolerance runs at VH plus and minus 5 % are still to be done.
-     - Step 2: the device stress check on the driver testbenches at VH plus and minus 5 %
-       (``icetap:review:vh_tolerance`` in ``signoff/pending``).
+     - VH = 1.0 V leaves more margin (the read gate reaches at most 1.14 V at nominal VH).
+       At VH 0.95 and 1.05 V the drawn drivers add no stress excursion, but at VH 0.95 V the
+       read does not settle within 3 ns at the slow corners. Open.
+     - ``signoff sim signoff/sca_read.toml read --samples 0 --at vh=0.95,1.05`` and
+       ``signoff sim signoff/sca_chain.toml chain --samples 0 --at vh=0.95,1.05``, with the
+       device stress check (``doc/signoff_notes.md``, ``icetap:review:vh_tolerance`` in
+       ``signoff/pending``).
    * - 20
      - A boosted line pulled low directly through a cascoded pair puts 1.48 to 1.71 V across
        the top device at the slow corners, because VDD on its gate falls while VH stays.
@@ -217,7 +228,10 @@ Findings
      - medium
      - VH = 1.0 V lies under VDD at every corner, so a regulator is possible later. For now VH
        is a reference pin. The read drive level is chosen with the read driver in step 4.
-     - Step 4: read-line driver. Step 8: ports table of the views.
+     - The drawn read driver (``prims.read_driver``) takes its line to VC in the first step
+       and to about VC + VH less its load's share in the second, 1.63 V on a cell's line at
+       typ, with no VR inside the block (``doc/channel.md``, Read end). Step 8: ports table
+       of the views.
    * - 23
      - The two-step read settles in up to 1.8 ns (2.4 ns at VH = 1.0 V), so a 2 ns read cycle
        cannot hold the reset release, the reset sample and the read.
@@ -301,6 +315,75 @@ Findings
      - low
      - About 1 pF of MOS capacitance on each bias line in the mirror.
      - Stretch row ``dtnl_sigma`` with 10 mismatch samples at typ.
+
+   * - 32
+     - Trst and Sbus are one-shot bootstraps held on for microseconds (Sbus through hold and
+       read, Trst through the write and an armed wait). At fast_hot the boosted node leaks 3
+       to 4 nA, so in the review's schematic the Sbus line fell from 1.54 V to 0.90 V in
+       20 µs, and a read after the 20 µs t_hold lost 10.6 % of its step.
+     - high
+     - Open. Refresh the Trst and Sbus boosts as planned for Sin (row 16), or drive both from
+       a pumped static rail, and sign it off with a read after a 20 µs hold and a 0.5 ms
+       armed wait at fast_hot.
+     - ``icetap:review:switch_boost_hold`` in ``signoff/pending``. The read testbench holds
+       for 2 ns only.
+   * - 33
+     - The clear raised SBUS_EN, RST and every R together, so every cell dumped its charge
+       while Trst and Sbus were still coming up: in the review's schematic Trst held 1.41 V
+       from gate to source for 187 ps, and at 64 cells the clear did not complete.
+     - high
+     - RST and SBUS_EN rise 1.5 ns before the read selects, which are released first; Trst
+       and Sbus are 8 µm wide.
+     - The clear of every run of ``benches/read.sp`` with the stress rows of
+       ``signoff/sca_read.toml`` (junction, peak and held rows met at typ and the slow
+       corners; row 36 for the fast ones). The 64-cell clear is not simulated.
+   * - 34
+     - The 3 ns read cycle did not fit at the slow corners: the review's Trst needed 1.0 to
+       1.2 ns to reset AOUT, and its transfer settled to 0.01 % only 2.8 to 3.0 ns after the
+       read edge, most of the slowness from a 2 µm Sbus.
+     - medium
+     - Sbus 8 µm; a 2 µm read switch; faster drivers (an inverted boost capacitor, G taken
+       to VB by an NMOS on T, switch drivers with six times the output devices); the cycle
+       stays at 3 ns with the reset sample at 0.5 ns and the settled sample at 2.25 ns.
+     - Row ``read_residual`` (at most 100 µV over the last 300 ps): 50.7 to 82.2 µV at the
+       slow corners and at most 83.4 µV in every mismatch sample.
+   * - 35
+     - The boost node T recharged slowly through MCH, and a driver fired every 3 ns (the
+       Trst driver) fell towards 0.44 V at slow_cold, so its line reached 1.35 V, not 1.60 V.
+     - low
+     - s falls before md rises, so the cascoded pair no longer discharges T through MJ, and
+       MCH scales with the switch drivers.
+     - In the read testbench T is at 0.697 V or more before every RST pulse at slow_cold.
+   * - 36
+     - The driver's own logic fails the held rule at the fast corners: logic nodes ride 5 to
+       15 mV past the rails at VDD = 1.32 V for longer than 100 ps.
+     - low
+     - Open, as for the chain's head (row 29).
+     - Rows ``stress_oxide`` and ``stress_channel`` of ``signoff/sca_read.toml`` (pending).
+   * - 37
+     - The quoted line levels were the maximum over the run, which includes the kick when P
+       falls; the first step does not reach VC.
+     - low
+     - ``doc/channel.md`` gives the level just before the select falls (1.62 to 1.63 V on a
+       cell's line in the read testbench) and describes the first step through MJ.
+     - ``doc/channel.md``, Read end.
+   * - 38
+     - With mismatch, the cells' gains spread by 0.32 to 0.46 % at typ and 0.81 to 1.52 %
+       at slow_cold against the 0.3 % limit, while the read itself has settled (row 34). The
+       storage nodes do not finish settling to VC within three intervals of 0.5 ns, because
+       the write lines rise over about 1 ns (the plan's stress rule for a node left at
+       0.1 V), and the remaining error follows each write switch's threshold. Slow_cold
+       sample 2 drops from 1.51 % to 0.58 % (0.17 % over the first 14 cells) with a 0.3 ns
+       write rise (both runs of its deck at reltol 3e-4).
+     - high
+     - Open: a longer write window (more lines high at once), a wider write switch, or a
+       faster rise with its stress case judged again; chosen with the channel (plan step 5).
+     - Row ``gain_sigma_mismatch`` of ``signoff/sca_read.toml`` (pending).
+
+Rows 32 to 37 come from the design review of the read end. That review had the plan, the
+earlier findings and the proposed schematic of Cf, Trst, Sbus and the read driver, and ran
+ngspice on the schematic at all five corners and VH from 0.95 to 1.05 V. Its figures are
+schematic figures; the fixes were then run on the extracted row.
 
 Rows 24 to 31 come from the design review of the write chain and driver. That review had the
 plan, the earlier findings and the proposed schematic, and ran ngspice on the schematic only,

@@ -16,8 +16,9 @@ layers, with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim` at 1.2 V. A calibrati
 | memory cell `sca_cell` | drawn, DRC and LVS clean, signed off with its own rows |
 | write chain `sca_chain8` | eight stages with head and mirror, drawn, DRC and LVS clean, own rows in `signoff/sca_chain.toml` |
 | write path | eight memory cells written by the chain, pedestal rows and the input-plate fault in `signoff/sca_write.toml`, signed off |
-| capacitor row `sca_row16`, `sca_row64` | memory cells with a tied dummy MIM unit at each end and a VC bus in a closed ptap ring, DRC and LVS clean, edge rows and the dummy and ring faults in `signoff/sca_row.toml` |
-| Cf, bus switches, read drivers, channel at 16 and 64 cells | not built |
+| capacitor row `sca_row16`, `sca_row64` | memory cells with a tied dummy MIM unit at each end and a VC bus in a closed ptap ring, with the read end: Cf, Trst, Sbus and a bootstrapped read-line driver (`prims.read_driver`) under each cell; DRC and LVS clean at 16 and 64 cells, edge rows and the dummy and ring faults in `signoff/sca_row.toml` |
+| read-out of the row | `benches/read.sp` on the extracted 16-cell row with the ideal amplifier: offset, gain, residual and device-stress rows in `signoff/sca_read.toml`, gain sigma with mismatch and the fast corners' held stress not met (see `signoff/pending`) |
+| channel at 16 and 64 cells | not built |
 | calibration store | release 0.2 |
 
 Everything not built yet, and every row not met, stands in `signoff/pending` with its reason.
@@ -65,6 +66,7 @@ corners) and is never edited or wrapped here. Its last line is the verdict, and 
 | `signoff/sca_chain.toml` | the eight-stage write chain with its interval, write-line, device-stress and peak rows, the chain primitives and the mirror fault |
 | `signoff/sca_write.toml` | eight memory cells written by the eight-stage chain: pedestal spread over the input range at five corners, pedestal mismatch, the input-plate fault |
 | `signoff/sca_row.toml` | the 16-cell capacitor row (`-D cells=64` for the long one): edge cells against the middle cell, the bare MIM row test cell, the dummy and ring faults |
+| `signoff/sca_read.toml` | the read-out of the extracted 16-cell row with its read end: offset and gain sigma at five corners and in 10 mismatch samples at typ, slow_cold and fast_hot, the read residual, device stress; and the read-driver test cell |
 | `signoff/sca16.toml` | the 16-cell channel against the locked short specification, run in CI |
 | `signoff/sca64.toml` | the 64-cell channel against the binding specification |
 | `signoff/sram8t.toml` | the calibration store |

@@ -26,11 +26,14 @@ abutment. The substrate tie runs along the top edge on Metal1 (VSS).
 | device | size |
 |---|---|
 | Mw | sg13_lv_nmos, W/L = 1.5/0.13 µm |
-| Mr | sg13_lv_nmos, W/L = 1.0/0.13 µm |
+| Mr | sg13_lv_nmos, W/L = 2.0/0.13 µm |
 | Ci | 8.11 x 8.11 µm MIM |
 
-The cell measures 9.37 x 12.54 µm (117.5 µm², `signoff run signoff/sca_cell.toml`). Its sign-off (`signoff/sca_cell.toml`) gives a
-tracking bandwidth of 1401 MHz at slow_hot and a droop of 0.81 mV over t_hold at ff and 85 °C.
+The cell measures 9.37 x 13.13 µm (123.0 µm², `signoff run signoff/sca_cell.toml`). Its sign-off (`signoff/sca_cell.toml`) gives a
+tracking bandwidth of 1392 MHz at slow_hot and a droop of 1.11 mV over t_hold at ff and 85 °C.
+The read switch is 2 µm wide so that the read settles within the 3 ns cycle of the read
+testbench at the slow corners (section Read end); with 1 µm the cell measured 9.37 x 12.54 µm,
+1401 MHz and 0.81 mV.
 
 ## Write chain
 
@@ -88,20 +91,25 @@ tiler (`icetap/tile.py`) places each cell by its footprint and joins INB (Metal5
 (Metal2) and the VSS tie (Metal1) with one strap each. The dummy is the same MIM unit with
 both plates tied through one via stack to the VSS tie. Its Metal5 plate keeps the 0.24 µm
 wide-line space from the first cell's INB plate, so the dummy's MIM sits 0.24 µm further
-out than the cell pitch would put it. VC runs on a Metal3 bus over the switches, about 2 µm
-wide, and each cell's Metal2 VC stub is tied to it through a row of Via2. The stubs stop
-short of the cell edges, so the bus alone carries VC from cell to cell. The ring is on VSS
-and sits 1 µm outside the row's footprint. INB, VC, RDB and VSS, every W and R, and the
-storage nodes of the first, middle and last cells (X0, X8 and X15 at 16 cells) are labelled.
+out than the cell pitch would put it. VC runs on a Metal4 bus over the switches, about 2 µm
+wide, and each cell's Metal2 VC rail is tapped left of its read-gate stub through Via2 and
+Via3. The rails stop short of the cell edges, so the bus alone carries VC from cell to cell.
+The ring is on VSS and sits 1 µm outside the row's footprint. The read end of the next
+section sits between the last cell and the right dummy (Cf), right of the right dummy (the
+switches) and under the ring (the drivers). INB, VC, RDB, AOUT, VB, VH, VDD and VSS, every W
+and R, RST, SBUS_EN and the storage nodes of the first, middle and last cells (X0, X8 and X15
+at 16 cells) are labelled.
 
-| cells | size | area |
-|---|---|---|
-| 16 | 170.7 x 15.2 µm | 2590 µm² |
-| 64 | 617.6 x 15.2 µm | 9369 µm² |
+| cells | size | area | largest cell file |
+|---|---|---|---|
+| 16 | 206.9 x 127.5 µm | 26369 µm² | 8.1 KB |
+| 64 | 653.8 x 127.5 µm | 83328 µm² | 21.5 KB |
 
-The end of the row beyond the last dummy is left free for Cf, the bus switches and the read
-drivers. The row's own layout rules (`icetap check --layout-only`) look for a tied dummy at
-both ends and a closed ring around the MIM units and the storage-node devices, because
+The read drivers take most of it: 16 drivers of 9.04 x 89.2 µm against a memory cell of
+9.37 x 13.1 µm. Each cell's read-gate stub, its VC tap and each driver's five supply vias are
+one small cell each, placed once per cell, so that the row's own cell file stays under 50 KB
+at 64 cells. The row's own layout rules (`icetap check --layout-only`) look for a tied dummy
+at both ends and a closed ring around the MIM units and the storage-node devices, because
 extraction cannot show either.
 
 ## Write path and pedestal
@@ -113,9 +121,67 @@ opens with both terminals at VC, so its own pedestal (about 10 to 13 mV, the nod
 down) does not follow the input. What does follow the input is the kick of the cells written
 after a cell. They start at their cleared level VR + vin - VB and are pulled to VC while the
 cell's switch opens. With a 150 Ω stand-in for Sin and INB the spread over the input range
-is at most 1.53 mV (fast_hot) against the specification's 2 mV, and the cell-to-cell
+is at most 1.86 mV (fast_cold, with the 2 µm read switch) against the specification's 2 mV, and the cell-to-cell
 standard deviation of the pedestal is under 0.07 mV. `doc/signoff_notes.md` holds the
 figures.
+
+## Read end
+
+The read-out half of plan step 4. The row gains the feedback capacitor, the two switches of
+the read-out and one bootstrapped read-line driver under each cell, and reads on the
+extracted 16-cell row through `benches/read.sp` with the ideal amplifier of the testbench.
+
+| port | direction | what it is |
+|---|---|---|
+| AOUT | inout | Cf's Metal5 plate and Trst's drain, for the amplifier's output |
+| RDB | inout | read bus: every read switch, Cf's TopMetal1 plate and Trst's source, for the amplifier's - input |
+| VB | in | input-bus level of the hold, through Sbus to INB |
+| VH | in | boost reference, 1.0 V, of every read driver (as of the write drivers) |
+| VDD | in | logic supply of the read drivers |
+| RST | in | 1.2 V logic, high closes Trst |
+| SBUS_EN | in | 1.2 V logic, high closes Sbus |
+| R0 to R(N-1) | in | 1.2 V logic read selects, one driver each |
+
+| device | drawn | in the row |
+|---|---|---|
+| Cf | one MIM unit drawn like Ci, 8.11 x 8.11 µm (100 fF), TopMetal1 plate to RDB through the cell's plate stack, Metal5 plate on AOUT | between the last cell and the right dummy, inside the ring |
+| Trst | NMOS, 2 fingers of 4 µm by 0.13 µm, AOUT to RDB, gate GR | switch cell right of the right dummy, inside the ring |
+| Sbus | NMOS, 2 fingers of 4 µm by 0.13 µm, INB to VB, gate GS | the same switch cell |
+| read driver | `prims.read_driver`: 27 devices, 12 µm x 2 µm boost capacitor in two fingers | one under each cell, L up to the cell's R pad |
+| switch drivers | the same drawing with a 10 µm boost capacitor and output devices and T recharge 6 times as wide (`SWITCH_DRIVE`) | under Cf and the right dummy, driving GR and GS |
+
+Trst and Sbus are boosted NMOS switches, not transmission gates. Both pass levels near the
+middle of the supply (VR = 0.58 V, VB = 0.50 V), where at slow_cold (VDD = 1.08 V) each
+device of a transmission gate has about 0.5 V of gate drive, while the boosted NMOS has about
+1.0 V (GR and GS reach 1.47 to 1.52 V in the read testbench). This choice rests on that hand figure; no transmission
+gate was simulated.
+
+**Read-line driver.** `prims.read_driver` is one column of six device rows, 9.04 µm wide
+(under the 9.37 µm cell pitch) and 89.2 µm tall, 806 µm² (the `test_read_driver` area of
+`signoff/sca_read.toml`); the switch drivers are 109.1 µm tall. While P is low the cascoded
+pair MC, MD holds L at 0 and the boost node T sits at VC through MCH. When P rises, md falls
+and opens the pair, s rises and joins T to L through MJ (the first step, towards VC), and G is
+taken to VB. The bottom plate B then rises from 0 to VH and lifts T and L (the second step),
+so the line's high level is about VC + VH less the charge that L's load takes, 1.63 V on a
+cell's line at typ. When P falls, B falls first and takes T and L down through the capacitor,
+s falls (s = NOT (P inverted OR md)) and cuts T from L, and only then does md rise and the pair
+take L to 0, so that T keeps its charge from cycle to cycle. The boost capacitor is a PMOS
+with its gate on B and its channel and well on T, so that it is inverted at rest and boosted
+alike; with its gate on T and its well on B, as the write driver has it, it sits short of
+accumulation at T - B = VC. For a 1 V step of B, a 100 fF load on T rises by 0.11 to 0.12 V
+the write driver's way and by 0.71 to 0.74 V the read driver's way at the five corners
+(`signoff sim signoff/voltage_plan.toml boost_cap --schematic`, deck `study/boost_cap.sp`). The NMOS that takes G to VB has its gate on T, because from VB at VDD it
+would have too little drive at slow_cold.
+
+**Read cycle.** RST falls at the start of a 3 ns cycle and Trst opens (GR is at 0 within
+0.45 ns at slow_cold); the reset level is sampled at 0.5 ns, where the read select rises; the
+settled level is sampled at 2.25 ns, where the select falls and RST rises, which resets Cf
+within 0.8 ns at slow_cold. RST may not rise before the settled sample: GR's first step
+couples into RDB through Trst's overlap and moved AOUT by about 10 mV in a trial where it did.
+The clear closes Trst and Sbus first and the read switches 1.5 ns later, and releases the read
+switches first, so that neither switch carries the whole swing of AOUT or INB.
+
+The figures of the read testbench are in `doc/signoff_notes.md`.
 
 ## Device stress
 
@@ -163,12 +229,11 @@ exit status 2.
   25 µs at fast_hot.
 - **Input kick.** Sin and the INB wiring together may have at most 150 Ω when on. The
   pedestal spread of a cell is set by the kick of the cells switched on after it, through
-  that resistance, and at 150 Ω it uses 1.53 mV of the 2 mV row at fast_hot.
+  that resistance, and at 150 Ω it uses 1.86 mV of the 2 mV row at fast_cold.
 - **Clear before each pass.** Every cell is cleared before a pass (SBUS_EN, RST and every R
   asserted, then released before SIN_EN rises). Without it the old contents of the cells
   being switched on move a tracking cell's sample by up to 9.1 mV.
-- **Read cycle.** The mismatch testbench reads in cycles of 3 ns, because the two-step read
-  drive settles to 0.01 % within 2.4 ns of its edge.
+- **Read cycle.** The mismatch testbench reads in cycles of 3 ns (section Read end).
 
 The figures behind these rules are in `doc/voltage_plan.md` and `doc/design_review.rst`
 (rows 16 to 23).

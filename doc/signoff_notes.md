@@ -26,6 +26,11 @@ HOME) ends SIGNOFF PASS. The whole CI job took 34 s, of which pytest took 4 s.
 | track_bandwidth | at least 1300 MHz | 1401 MHz | slow_hot |
 | droop | at most 1.5 mV | 0.81 mV | ff at 85 °C |
 
+Those figures are of the cell with a 1 µm read switch. With the 2 µm read switch that the read
+end needs (section Read end), `signoff run signoff/sca_cell.toml` on this machine ends
+SIGNOFF PASS with track_bandwidth 1392 MHz (slow_hot) and droop 1.11 mV (fast_cold at
+85 °C); the cell is 9.37 x 13.13 µm (123.0 µm²). The times below are of the earlier cell.
+
 Each bench alone, `signoff sim signoff/sca_cell.toml BENCH --corner CORNER`, including
 Magic's extraction and run while the CI job used the other cores:
 
@@ -152,7 +157,15 @@ check 266 s and the input-plate fault 234 s. In the two-core CI run above they t
 | fast_hot | 1.53 mV | 1.53 | 0.93 | 0.01 | 13.00 mV | 1.634 V | 6.66 V/ns | 170 s |
 
 The row pedestal_spread (at most 2 mV, the specification's limit) is met at every corner with
-0.47 mV to spare at fast_hot. Run times are the bench's own `run_time_s` for seven levels on
+0.47 mV to spare at fast_hot.
+
+With the 2 µm read switch of the read end, `signoff run signoff/sca_write.toml` on this
+machine ended SIGNOFF PASS (spec 183 s, input-plate fault 151 s). The spread is 1.50 mV at
+typ, 1.06 mV at slow_cold, 1.04 mV at slow_hot, 1.86 mV at fast_cold and 1.85 mV at fast_hot
+(worst cell, the first each time; middle cell 0.18 to 1.34 mV), so the row keeps 0.14 mV to
+spare at fast_cold. The read switch is the only change to the cell since the run above; we did
+not separate how its diffusion and overlap each add to the kicks. The pedestal sigma over 10
+samples is at most 0.068 mV (fast_hot). Run times are the bench's own `run_time_s` for seven levels on
 one core while the other runs of the check shared the machine.
 
 The spread comes from the cells written after the probed one, not from the probed switch.
@@ -197,37 +210,120 @@ length lov.
 
 ## Capacitor row, signoff/sca_row.toml
 
-`signoff run signoff/sca_row.toml` (16 cells, cores 2 to 7 of this machine) ended SIGNOFF
-PASS in 24 s wall: DRC 15 s, LVS 2 s, extraction 4 s, spec 10 s and both faults 8 s. DRC and
-LVS are clean on `sca_row16` and on the bare MIM row test cell `test_cmim_row4`. The bench
-`benches/row_edges_16.sp` runs on the rc-extracted row with an ideal source on INB at
-mid-range and the write gates of cells 0, 8 and 15 at VC + VH.
+`signoff run signoff/sca_row.toml` (16 cells with the read end, this machine, no other job)
+ended SIGNOFF PASS in 52 s wall: DRC 14 s, LVS 7 s, extraction 20 s, spec 38 s and both
+faults 12 s. DRC and LVS are clean on `sca_row16` and on the bare MIM row test cell
+`test_cmim_row4`. The bench `benches/row_edges_16.sp` runs on the rc-extracted row with an
+ideal source on INB at mid-range, the write gates of cells 0, 8 and 15 at VC + VH, and every
+read select, RST and SBUS_EN low. With the read drivers in the row its operating point at
+slow_cold needs the KLU solver and 1 TΩ from every node to ground (the default solver ran
+for minutes without converging).
 
 | corner | first | middle | last | edge difference | node capacitance, middle | capacitance difference |
 |---|---|---|---|---|---|---|
-| typ | 1793 MHz | 1774 MHz | 1768 MHz | 1.10 % | 105.6 fF | 0.061 % |
-| slow_cold | 1461 MHz | 1447 MHz | 1443 MHz | 0.97 % | 115.3 fF | 0.056 % |
-| slow_hot | 1390 MHz | 1377 MHz | 1373 MHz | 0.93 % | 115.5 fF | 0.056 % |
-| fast_cold | 2259 MHz | 2231 MHz | 2223 MHz | 1.26 % | 95.6 fF | 0.067 % |
-| fast_hot | 2067 MHz | 2044 MHz | 2037 MHz | 1.16 % | 95.6 fF | 0.067 % |
+| typ | 1776 MHz | 1758 MHz | 1753 MHz | 0.99 % | 107.0 fF | 0.052 % |
+| slow_cold | 1448 MHz | 1435 MHz | 1432 MHz | 0.87 % | 116.9 fF | 0.048 % |
+| slow_hot | 1377 MHz | 1366 MHz | 1362 MHz | 0.83 % | 117.0 fF | 0.048 % |
+| fast_cold | 2235 MHz | 2210 MHz | 2203 MHz | 1.14 % | 97.0 fF | 0.057 % |
+| fast_hot | 2046 MHz | 2024 MHz | 2018 MHz | 1.06 % | 97.0 fF | 0.057 % |
 
-The capacitance of the edge cells' storage nodes lies within 0.07 % of the middle cell's,
+The capacitance of the edge cells' storage nodes lies within 0.06 % of the middle cell's,
 so the dummies do what they are for. The bandwidth still falls from the first cell to the
-last, because VC enters the row at the first cell and each cell's write switch sees the
-Metal3 bus between them. Before the bus, with VC on the cells' Metal2 rail alone, the
-difference was 6.9 to 9.3 % (about 2.7 Ω of rail a cell in the extracted netlist). With the
-bus drawn but the Metal2 rail still running from cell to cell beside it, the extracted
-network followed the rail and ignored the bus, and moving the VC label changed which cell
-came out fastest. The rail now stops at each cell's edges, so the extracted VC path runs
-through the bus.
+last, because VC enters the row at the first cell and each cell's write switch sees the bus
+between them. Before the bus, with VC on the cells' Metal2 rail alone, the difference was 6.9
+to 9.3 % (about 2.7 Ω of rail a cell in the extracted netlist). The rail stops at each cell's
+edges, so the extracted VC path runs through the bus, now on Metal4.
 
-The 64-cell row was run once outside CI (`icetap build row --cells 64`, merge, then
-`signoff run signoff/sca_row.toml -D cells=64`, 46 s in all, 90 s of user time). DRC and LVS
-are clean (194 devices, 135 ports), the extraction holds 550 fF and 1218 resistors of
-wiring, and the capacitance difference is 0.067 %. The bandwidth difference is 4.5 to 6.4 %,
-over the 2 % row, because the 600 µm of Metal3 bus between the feed and the far cells adds
-up. That row stands in `signoff/pending` until the channel decides how VC is fed.
+The 64-cell row with its read end was run once outside CI (`icetap build row --cells 64`,
+merge, then `signoff run signoff/sca_row.toml -D cells=64`, 6 min 5 s wall, 16.6 core-minutes,
+extraction 156 s, spec 353 s). DRC and LVS are clean, the row is 653.8 x 127.5 µm (83328 µm²)
+and its largest cell file is 21.5 KB. The capacitance difference is at most 0.059 %. The
+bandwidth difference is 4.2 to 6.0 %, over the 2 % row, because the 600 µm of bus between
+the feed and the far cells adds up. That row stands in `signoff/pending` until the channel
+decides how VC is fed.
 
 The dummy and ring faults are caught by `make row`, whose last step is `icetap check
-build/row --layout-only`. The rules take 0.1 to 0.2 s on the 16-cell row and 0.4 to 0.9 s on
-the 64-cell row.
+build/row --layout-only`.
+
+## Read end, signoff/sca_read.toml
+
+`signoff run signoff/sca_read.toml` on this machine (8 cores, while no other job ran) ended
+SIGNOFF FAIL, each failing row in `signoff/pending`, in 7 min 53 s wall and 55 core-minutes:
+DRC 14 s and LVS 6 s on `sca_row16` and `test_read_driver` (both clean), extraction 6 s,
+spec 470 s for 35 runs of `benches/read.sp` (five corners and 10 mismatch samples at typ,
+slow_cold and fast_hot), 74 to 107 s each. The read driver's footprint is 9.04 x 89.2 µm
+(806 µm², the `test_read_driver` area figure), the 16-cell row with its read end 26369 µm².
+
+| corner | mean gain | gain sigma | over cells 0 to 13 | offset sigma | over cells 0 to 13 | read residual |
+|---|---|---|---|---|---|---|
+| typ | 0.9625 | 0.133 % | 0.015 % | 0.846 mV | 0.187 mV | 0.2 µV |
+| slow_cold | 0.9129 | 0.168 % | 0.016 % | 0.618 mV | 0.144 mV | 50.7 µV |
+| slow_hot | 0.9262 | 0.135 % | 0.018 % | 0.695 mV | 0.135 mV | 82.2 µV |
+| fast_cold | 0.9725 | 0.109 % | 0.023 % | 0.223 mV | 0.222 mV | 0.1 µV |
+| fast_hot | 0.9740 | 0.074 % | 0.023 % | 0.225 mV | 0.222 mV | 0.5 µV |
+
+Limits: gain sigma 0.3 %, offset sigma 3 mV (the channel specification's), residual 100 µV
+(our own row). Over all 16 cells the last cells set most of the spread: they see fewer
+cells switched on after them (finding 25 of the plan's review), and their gains step by up to
+0.5 % (typ: 0.9577 for cell 15 against 0.9623 to 0.9629 for the others; at fast_hot cells 14
+and 15 both step up). With two dummy cells written
+after the last one, which the columns "over cells 0 to 13" stand for, the nominal gain sigma
+is under 0.025 % at every corner. The row holds the offset and gain rows either way at the
+nominal corners.
+
+| mismatch, 10 samples | gain sigma | over cells 0 to 13 | offset sigma | read residual |
+|---|---|---|---|---|
+| typ | 0.32 to 0.46 % | 0.28 to 0.48 % | 0.97 to 1.38 mV | at most 0.5 µV |
+| slow_cold | 0.81 to 1.52 % | 0.74 to 1.63 % | 1.51 to 2.88 mV | 62 to 83 µV |
+| fast_hot | 0.11 to 0.17 % | 0.09 to 0.17 % | 0.27 to 0.53 mV | at most 0.9 µV |
+
+Offset sigma holds in every sample; gain sigma fails in 20 of 30 (design review row 38). The
+read has settled in each (residual under 100 µV), and a faster write-line rise brings the
+spread down (slow_cold sample 2: 1.51 % to 0.58 %, 0.17 % over cells 0 to 13, with a 0.3 ns
+rise), so the spread comes from the storage nodes not finishing their settling to VC within
+three intervals of 0.5 ns.
+
+| corner | stress oxide | stress channel | stress junction | peak oxide | peak channel |
+|---|---|---|---|---|---|
+| typ | 1.216 V | 1.207 V | 1.632 V | 1.371 V | 1.382 V |
+| slow_cold | 1.281 V | 1.086 V | 1.622 V | 1.319 V | 1.290 V |
+| slow_hot | 1.245 V | 1.087 V | 1.623 V | 1.280 V | 1.265 V |
+| fast_cold | 1.331 V | 1.326 V | 1.637 V | 1.474 V | 1.459 V |
+| fast_hot | 1.334 V | 1.327 V | 1.635 V | 1.452 V | 1.443 V |
+
+The held figures over 1.32 V at the fast corners are logic nodes of the RST and SBUS_EN
+drivers a few mV past the rails of VDD = 1.32 V (design review row 36).
+
+The bench runs at reltol 1e-3 with the KLU solver. At typ, reltol 3e-4 with the default
+solver gave a gain sigma of 0.1339 % and an offset sigma of 0.8474 mV, reltol 1e-3 with the
+default solver 0.1340 % and 0.8477 mV, and reltol 1e-3 with KLU 0.1334 % and 0.8459 mV, in
+about two thirds of the first run's time; a mismatch sample at fast_hot that stopped at 2 ns
+at reltol 3e-4 ran through at 1e-3. A print step of
+100 ps in place of 50 ps moved the residual at typ from 0.2 µV to 8.7 µV, numerical noise of
+the order of the slow corners' margin, so the step stays at 50 ps.
+
+### VH plus and minus 5 %
+
+`signoff sim signoff/sca_read.toml read --samples 0 --at vh=0.95,1.05` (3 min 46 s wall) and
+`signoff sim signoff/sca_chain.toml chain --samples 0 --at vh=0.95,1.05` (2 min 57 s wall),
+each at the five corners, with the device stress check.
+
+| read, corner and VH | gain sigma | offset sigma | residual | stress oxide | stress channel | stress junction | peak oxide | peak channel |
+|---|---|---|---|---|---|---|---|---|
+| typ, 0.95 V | 0.134 % | 0.847 mV | 1.4 µV | 1.216 V | 1.206 V | 1.585 V | 1.371 V | 1.382 V |
+| typ, 1.05 V | 0.134 % | 0.848 mV | 0.3 µV | 1.214 V | 1.208 V | 1.678 V | 1.369 V | 1.381 V |
+| slow_cold, 0.95 V | 3.898 % | 11.706 mV | 354.2 µV | 1.264 V | 1.086 V | 1.575 V | 1.287 V | 1.295 V |
+| slow_cold, 1.05 V | 0.169 % | 0.612 mV | 7.4 µV | 1.298 V | 1.090 V | 1.668 V | 1.353 V | 1.295 V |
+| slow_hot, 0.95 V | 0.135 % | 0.694 mV | 341.4 µV | 1.228 V | 1.086 V | 1.577 V | 1.250 V | 1.265 V |
+| slow_hot, 1.05 V | 0.136 % | 0.696 mV | 20.7 µV | 1.260 V | 1.091 V | 1.669 V | 1.312 V | 1.265 V |
+| fast_cold, 0.95 V | 0.109 % | 0.223 mV | 0.4 µV | 1.331 V | 1.325 V | 1.590 V | 1.474 V | 1.469 V |
+| fast_cold, 1.05 V | 0.109 % | 0.224 mV | 0.4 µV | 1.332 V | 1.326 V | 1.684 V | 1.474 V | 1.461 V |
+| fast_hot, 0.95 V | 0.073 % | 0.219 mV | 0.3 µV | 1.334 V | 1.326 V | 1.588 V | 1.446 V | 1.435 V |
+| fast_hot, 1.05 V | 0.076 % | 0.232 mV | 0.8 µV | 1.334 V | 1.327 V | 1.682 V | 1.452 V | 1.443 V |
+
+At VH 0.95 V the read lines of the slow corners come up too slowly for the 3 ns cycle, and at
+slow_cold the reads are far from settled. The chain's stress figures do not move with VH
+(held oxide 1.387 V and channel 1.382 V at fast_cold, peaks 1.447 and 1.443 V, as at nominal
+VH); its lowest write-line high level is 1.559 V (slow_cold) at VH 0.95 V and its highest
+1.693 V (fast_hot) at VH 1.05 V, under the 1.70 V row. `icetap:review:vh_tolerance` stays
+in `signoff/pending`.

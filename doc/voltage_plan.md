@@ -9,9 +9,9 @@
 | VR, amplifier reference (testbench) | 0.58 V |
 | VH, boost amplitude | 1.00 V, a fixed reference that does not follow VDD (new reference pin VH) |
 | write line high | VC + VH = 1.70 V, rising edge of at least 1 ns; the falling (sampling) edge is not constrained |
-| read line high | VR + VH = 1.58 V in the study, two steps: VDD first, boost 0.7 ns later |
+| read line high | VR + VH = 1.58 V in the study, two steps: VDD first, boost 0.7 ns later; the drawn read driver takes its line to VC in the first step and reaches about VC + VH less its load's share, 1.62 V at typ (doc/channel.md, Read end) |
 | write switch Mw | sg13_lv_nmos, W/L = 1.5/0.13 µm |
-| read switch Mr | sg13_lv_nmos, W/L = 1.0/0.13 µm |
+| read switch Mr | sg13_lv_nmos, W/L = 1.0/0.13 µm in the study; 2.0/0.13 µm drawn in the memory cell, which settles the read within the 3 ns cycle of the drawn drivers at the slow corners |
 | Ci, Cf | 100 fF each, one cap_cmim unit of 8.11 x 8.11 µm |
 | read cycle of the mismatch testbench | 3 ns |
 
@@ -214,7 +214,7 @@ The model leaves out the depletion of the overlap region while the gate is below
 
 - The channel bandwidth row needs the input switch and INB, which do not exist yet.
 - Everything in the study is schematic-level. Only the two cell rows above were run on the extracted cell.
-- The VH tolerance was not swept. The review found the read two-step drive reaching 1.36 V with VH 5 % high at 1.2 V; at 1.0 V the margin is larger, but the runs at VH plus and minus 5 % wait for the drivers and the stress check (plan step 2).
+- The study did not sweep VH. The review found the read two-step drive reaching 1.36 V with VH 5 % high at 1.2 V. The drawn drivers at VH 0.95 and 1.05 V are in doc/signoff_notes.md (Read end): no new stress excursion, but a read that no longer settles within 3 ns at the slow corners at VH 0.95 V.
 - The cascoded pull-downs of the boosted lines were not simulated here. The review showed 1.48 to 1.71 V across the top device at the slow corners for a directly cascoded 1.9 V line. The drawn write driver takes the line down through its boost capacitor first (doc/channel.md, write chain). In the `signoff/sca_chain.toml` runs its cascode carries at most 0.86 V from drain to source (slow_cold); its gate oxide sees 1.33 V at the fast corners, from the same edge overshoot as the logic (design review row 29).
-- The stress figures use ideal linear gate and input edges. The drawn write driver is judged by the device stress check on the chain testbench (doc/signoff_notes.md); the read driver is not drawn yet.
-- We did not run mismatch. The offset and gain rows depend on the read settling shown above and on the pedestal study.
+- The stress figures use ideal linear gate and input edges. The drawn write driver is judged by the device stress check on the chain testbench, and the drawn read drivers on the read testbench (doc/signoff_notes.md).
+- The study ran no mismatch. The read testbench on the extracted 16-cell row does (`signoff/sca_read.toml`, doc/signoff_notes.md).
