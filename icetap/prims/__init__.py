@@ -83,6 +83,11 @@ class Canvas:
             text = db.Text(name, db.Trans(box.center()))
             self.cell.shapes(self.library.layer(metal, tech.PIN_DATATYPE)).insert(text)
 
+    def cut(self, layer, x, y):
+        """One cut of a via layer centred on (x, y)."""
+        half = CUTS[layer] // 2
+        return self.box(layer, x - half, y - half, x + half, y + half)
+
     def place(self, prim, x=0, y=0, mirror=False, rotation=0):
         trans = db.Trans(rotation, mirror, x, y)
         self.cell.insert(db.CellInstArray(prim.cell.cell_index(), trans))

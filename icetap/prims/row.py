@@ -262,7 +262,7 @@ class Row:
             high = max(max(ys) + HALF + CAP, low + MIN_TRACK)
             canvas.box("Metal3", x - TRACK // 2, low, x + TRACK // 2, high)
             for y in ys:
-                _via(canvas, "Via2", x, y)
+                canvas.cut("Via2", x, y)
             if net in ports:
                 canvas.pin(net, "Metal3", db.Box(x - TRACK // 2, low, x + TRACK // 2, low + TRACK))
                 if label:
@@ -311,15 +311,11 @@ def _pack(spans):
     return placed
 
 
-def _via(canvas, layer, x, y):
-    canvas.box(layer, x - HALF, y - HALF, x + HALF, y + HALF)
-
-
 def _metal1_drop(canvas, x, start, track):
     half = tech.M1_A // 2
     canvas.box("Metal1", x - half, min(start, track), x + half, max(start, track))
     canvas.box("Metal1", x - M1_PAD[0] // 2, track - M1_PAD[1] // 2, x + M1_PAD[0] // 2, track + M1_PAD[1] // 2)
-    _via(canvas, "Via1", x, track)
+    canvas.cut("Via1", x, track)
 
 
 def _metal3_drop(canvas, x, start, track, start_via):
@@ -329,7 +325,7 @@ def _metal3_drop(canvas, x, start, track, start_via):
     if start_via:
         high = max(high, start + reach) if start > track else high
         low = min(low, start - reach) if start < track else low
-        _via(canvas, "Via2", x, start)
+        canvas.cut("Via2", x, start)
     low, high = min(low, track - reach), max(high, track + reach)
     if high - low < MIN_TRACK:
         # A short drop from a row cell's port is lengthened into that cell, where the
@@ -339,4 +335,4 @@ def _metal3_drop(canvas, x, start, track, start_via):
         else:
             low = high - MIN_TRACK
     canvas.box("Metal3", x - half, low, x + half, high)
-    _via(canvas, "Via2", x, track)
+    canvas.cut("Via2", x, track)

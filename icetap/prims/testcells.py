@@ -77,14 +77,14 @@ def small_mim_row(library):
 TEST_CELLS = [nmos_fingers, pmos_fingers, ringed_nmos, small_mim, small_mim_row]
 
 
-def _wrapped(library, name, prim):
-    """A row cell placed alone, its ports labelled where they leave it."""
+def _wrapped(library, name, prim, metal="Metal3"):
+    """A row cell placed alone, its ports labelled on the metal where they leave it."""
     canvas = Canvas(library, name)
     ports = canvas.place(prim)
     circuit = Circuit(name, prim.circuit.ports)
     circuit.instance(prim.circuit, "X1", {p: p for p in prim.circuit.ports})
     for port in ports:
-        if port.metal == "Metal3":
+        if port.metal == metal:
             canvas.pin(port.name, port.metal, port.box, label=True)
     return canvas.prim(circuit)
 
@@ -106,14 +106,8 @@ def transmission_gate(library):
 
 
 def read_line_driver(library):
-    prim = read_driver(library)
-    canvas = Canvas(library, "test_read_driver")
-    ports = canvas.place(prim)
-    circuit = Circuit(canvas.cell.name, prim.circuit.ports)
-    circuit.instance(prim.circuit, "X1", {p: p for p in prim.circuit.ports})
-    for port in ports:
-        canvas.pin(port.name, port.metal, port.box, label=True)
-    return canvas.prim(circuit)
+    # A column's ports leave on its Metal4 risers.
+    return _wrapped(library, "test_read_driver", read_driver(library), metal="Metal4")
 
 
 TEST_CELLS += [starved, bias_mirror, driver, transmission_gate, read_line_driver]

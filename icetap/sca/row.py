@@ -56,9 +56,6 @@ def read_switches(library):
     return library.once("read_switches", draw)
 
 
-def _via(canvas, layer, x, y):
-    half = tech.VIA_A // 2
-    canvas.box(layer, x - half, y - half, x + half, y + half)
 
 
 def _wire(canvas, layer, x1, y1, x2, y2, width=tech.MX_A):
@@ -171,8 +168,8 @@ def row(library, cells=16, capacitance=100e-15):
         top, y = drivers[0]["L"].box.top, gates[0].y
         _wire(stub, "Metal3", 0, top - tech.MX_A, 0, y)
         stub.box("Metal2", -pad[1] // 2, y - pad[0] // 2, pad[1] // 2, y + pad[0] // 2)
-        _via(stub, "Via2", 0, y)
-        _via(stub, "Via1", 0, y)
+        stub.cut("Via2", 0, y)
+        stub.cut("Via1", 0, y)
         stub = stub.prim(Circuit(stub.cell.name, []))
         for ports, gate in zip(drivers, gates):
             if ports["L"].box.top != top or gate.y != y:
@@ -188,7 +185,7 @@ def row(library, cells=16, capacitance=100e-15):
             _wire(canvas, "Metal4", x, line.top, x, y)
             target = sw[pin].box.center().x
             _wire(canvas, "Metal4", x, y, target, y)
-            _via(canvas, "Via3", target, y)
+            canvas.cut("Via3", target, y)
             _wire(canvas, "Metal3", target, y, target, sw[pin].box.top)
 
         # AOUT from Cf's Metal5 plate and INB from the last cell's, on Metal4 under the plates,
@@ -199,11 +196,11 @@ def row(library, cells=16, capacitance=100e-15):
         for net, x, lane in (("AOUT", aout_x, 1), ("INB", inb_x, 2)):
             y = -lane * 2 * LANE // 3 // tech.GRID * tech.GRID
             via_y = PAD["Metal4"]
-            _via(canvas, "Via4", x, via_y)
+            canvas.cut("Via4", x, via_y)
             _wire(canvas, "Metal4", x, via_y, x, y)
             target = sw[net].box.center().x
             _wire(canvas, "Metal4", x, y, target, y)
-            _via(canvas, "Via3", target, y)
+            canvas.cut("Via3", target, y)
             _wire(canvas, "Metal3", target, y, target, sw[net].box.top)
             if net == "AOUT":
                 canvas.pin("AOUT", "Metal4", db.Box(target - tech.MX_A // 2, y - tech.MX_A // 2,
@@ -213,7 +210,7 @@ def row(library, cells=16, capacitance=100e-15):
         rail_y = (rdb.bottom + rdb.top) // 2
         x = sw["RDB"].box.center().x
         canvas.box("Metal2", tiled_right - tech.MX_A, rdb.bottom, x + PAD["Metal2"] // 2, rdb.top)
-        _via(canvas, "Via2", x, rail_y)
+        canvas.cut("Via2", x, rail_y)
         _wire(canvas, "Metal3", x, rail_y, x, sw["RDB"].box.bottom)
 
         # SUPPLY BUSES
@@ -230,7 +227,7 @@ def row(library, cells=16, capacitance=100e-15):
             low = left if net == "VSS" else start
             high = right if net == "VC" else end
             buses[net] = canvas.box("Metal5", low, y - BUS // 2, high, y + BUS // 2)
-            _via(taps, "Via4", drivers[0][net].box.center().x - driver_x[0], y)
+            taps.cut("Via4", drivers[0][net].box.center().x - driver_x[0], y)
         taps = taps.prim(Circuit(taps.cell.name, []))
         for x, ports in zip(driver_x, drivers):
             if any(ports[net].box.center().x - x != drivers[0][net].box.center().x - driver_x[0] for net in BUSES):
@@ -239,7 +236,7 @@ def row(library, cells=16, capacitance=100e-15):
         canvas.box("Metal5", vss_x - BUS // 2, buses["VSS"].bottom, vss_x + BUS // 2, ring_y + PAD["Metal5"] // 2)
         canvas.place(via_stack(library, "Metal1", "Metal5"), vss_x, ring_y)
         canvas.box("Metal5", vc_x - BUS // 2, buses["VC"].bottom, vc_x + BUS // 2, bus_top)
-        _via(canvas, "Via4", vc_x, (bus_bottom + bus_top) // 2)
+        canvas.cut("Via4", vc_x, (bus_bottom + bus_top) // 2)
         vb_x = sw["VB"].box.center().x
         _wire(canvas, "Metal3", vb_x, sw["VB"].box.top, vb_x, buses["VB"].center().y)
         canvas.place(via_stack(library, "Metal3", "Metal5"), vb_x, buses["VB"].center().y)
