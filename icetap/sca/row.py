@@ -6,7 +6,7 @@ from icetap.prims import Canvas, cut_row
 from icetap.prims.boost import read_driver
 from icetap.prims.cmim import mim_dummy, mim_feedback
 from icetap.prims.row import Row
-from icetap.prims.tie import TIE, guard_ring
+from icetap.prims.tie import guard_ring
 from icetap.prims.via import PAD, via_stack
 from icetap.sca.cell import sca_cell
 from icetap.tile import tile
@@ -143,8 +143,9 @@ def row(library, cells=16, capacitance=100e-15):
         # GUARD RING ON VSS
         footprint = db.Box(0, 0, row_right, height)
         inner = footprint.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-        canvas.place(guard_ring(library, inner, "ptap"))
-        ring = db.Box(inner.left - TIE, inner.bottom - TIE, inner.right + TIE, inner.bottom)
+        ring_prim = guard_ring(library, inner, "ptap")
+        ring = ring_prim.port("B").box                  # the first of its sides, the bottom one
+        canvas.place(ring_prim)
         band = memory[0]["VSS"].box
         canvas.box("Metal1", inner.left, band.bottom, footprint.left, band.top)
         canvas.box("Metal1", tiled_right, band.bottom, inner.right, band.top)
