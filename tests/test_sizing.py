@@ -465,3 +465,10 @@ def test_scaled_or_flipped_read_loss_is_caught(read_bench, scale):
     gain, found = read_bench
     assert not within_factor(read_loss(found, scale), 1 - gain)
     assert not within_factor(thesis_loss(found, scale), 1 - gain)
+
+
+# The hand calculations take VC and VR as constants; they must be the voltage plan's.
+def test_sizing_levels_are_the_voltage_plan():
+    text = (ROOT / "benches" / "plan.spice").read_text()
+    plan = {name: float(value) for name, value in re.findall(r"\b(vc|vr)=([0-9.]+)", text)}
+    assert plan == {"vc": pytest.approx(sizing.VC), "vr": pytest.approx(sizing.VR)}
