@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 from icetap import gds, layout_rules
-from icetap.netlist import to_spice
+from icetap.netlist import mos_count, to_spice
 from icetap.prims import Library
 
 PREFIXES = {"f": 1e-15, "p": 1e-12}
@@ -53,6 +53,9 @@ def build_row(capacitance, cells=16):
 
 BLOCKS = {"cell": build_cell, "prims": build_prims, "chain": build_chain, "row": build_row}
 
+# Instances of a top cell that together make one cell column of the channel
+COLUMNS = {"chain": ("XS0",), "row": ("C0", "D0")}
+
 
 def parse_cells(text):
     from icetap.sca.row import LARGEST_ROW, SMALLEST_ROW
@@ -84,8 +87,20 @@ def build(args):
     finally:
         if scratch.exists():
             shutil.rmtree(scratch)
-    for name in tops:
+    for name, prim in tops.items():
         print(f"{name}: {out / 'cells'} and {out / (name + '.spice')}")
+        print(f"{name}: {devices(prim.circuit, COLUMNS.get(args.block, ()))}")
+
+
+def devices(circuit, column):
+    line = f"{mos_count(circuit)} MOS devices"
+    if column:
+        parts = [inst for inst in circuit.instances if inst.name in column]
+        if len(parts) != len(column):
+            raise ValueError(f"{circuit.name}: no instances {', '.join(column)} to count as one cell column")
+        names = ", ".join(f"{inst.name} {inst.circuit.name}" for inst in parts)
+        line += f", {sum(mos_count(inst.circuit) for inst in parts)} in one cell column ({names})"
+    return line
 
 
 def merge(args):

@@ -71,6 +71,12 @@ class Circuit:
         return found
 
 
+def mos_count(circuit, models=("sg13_lv_nmos", "sg13_lv_pmos")):
+    """MOS devices in the circuit and everything placed in it, as ngspice will hold them."""
+    own = sum(device.model in models for device in circuit.devices)
+    return own + sum(mos_count(inst.circuit, models) for inst in circuit.instances)
+
+
 def format_value(value):
     if isinstance(value, str):
         return value

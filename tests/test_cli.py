@@ -112,3 +112,24 @@ def test_merge_of_empty_folder_fails(tmp_path):
     (tmp_path / "cells").mkdir()
     assert run("merge", tmp_path / "cells", "sca_cell", tmp_path / "sca_cell.gds") != 0
     assert not (tmp_path / "sca_cell.gds").exists()
+
+
+# DEVICE COUNTS
+# The read driver holds 27 MOS devices and the memory cell 2 (doc/channel.md), so a column of
+# the row holds 29, and the row 16 of each plus the two control-line drivers and two switches.
+def test_row_build_prints_its_device_counts(tmp_path, capsys):
+    assert run("build", "row", "--out", tmp_path / "row") == 0
+    printed = capsys.readouterr().out
+    assert "sca_row16: 520 MOS devices, 29 in one cell column (C0 sca_cell, D0 read_driver)" in printed
+
+
+def test_chain_build_prints_its_device_counts(tmp_path, capsys):
+    assert run("build", "chain", "--out", tmp_path / "chain") == 0
+    assert "sca_chain8: 428 MOS devices, 46 in one cell column (XS0 chain_stage)" in capsys.readouterr().out
+
+
+def test_column_of_a_missing_instance_fails():
+    from icetap.cli import devices
+    from icetap.netlist import Circuit
+    with pytest.raises(ValueError, match="no instances C0, D0"):
+        devices(Circuit("empty", ["A"]), ("C0", "D0"))

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from icetap.netlist import Circuit, to_spice
+from icetap.netlist import Circuit, mos_count, to_spice
 from icetap.prims import Library
 from icetap.prims.cmim import cmim_unit
 from icetap.prims.mos import nmos, pmos
@@ -94,3 +94,17 @@ def test_merge_rejects_unknown_port():
     top = Circuit("top", ["A", "B"])
     with pytest.raises(ValueError):
         top.merge(leaf(), "C1", {"A": "A", "B": "B", "C": "A"})
+
+
+# DEVICE COUNT
+def test_mos_count_goes_through_the_hierarchy():
+    inner = Circuit("inner", ["A", "B"])
+    inner.add("sg13_lv_nmos", "MN", ["A", "B", "B", "B"], w=1e-6, l=0.13e-6, ng=2)
+    inner.add("sg13_lv_pmos", "MP", ["A", "B", "A", "A"], w=1e-6, l=0.13e-6)
+    inner.add("cap_cmim", "C", ["A", "B"], w=8.11e-6, l=8.11e-6)
+    outer = Circuit("outer", ["A", "B"])
+    outer.add("sg13_lv_nmos", "MN", ["A", "B", "B", "B"], w=1e-6, l=0.13e-6)
+    for name in ("X1", "X2", "X3"):
+        outer.instance(inner, name, {"A": "A", "B": "B"})
+    assert mos_count(inner) == 2
+    assert mos_count(outer) == 7
