@@ -1,16 +1,20 @@
-write chain intervals, write-line levels and device stress
+write chain intervals at both ends of the starve bias
 * The eight-stage chain drives the write switches of eight memory cells. A rising WSTART
 * launches one pulse; WSTART falls again 1 ns later, before the window ends, because only its
 * edge may count. The chain runs first at istarve_max and then at istarve_min. Cells 0 to 3
 * start at VC - (vin_hi - vin_lo), the lowest node a write line can meet, and cells 4 to 7 at
 * the cleared level VR + vin_lo - VB. Intervals are taken between the falling edges of
-* successive write lines at half of each line's own high level. Node voltages of the first run
-* go to stress.raw for the device stress check, sampled every 5 ps.
+* successive write lines at half of each line's own high level. The write line's level and
+* edges and the device stress come from benches/chain_stress.sp, which steps at 5 ps.
 
 .param ist={istarve_max}
 .param x_low={vc - (vin_hi - vin_lo)}
 .param x_clear={vr + vin_lo - vb}
-.options interp rshunt=1e12
+* Both ends step at 50 ps at most, and the crossings are read from ngspice's own time points
+* (no interp). trtol=1, and reltol=3e-4 at istarve_max, keep the intervals within 0.1 % and
+* DTNL within 0.06 percentage points of a run at a 5 ps step. At the default trtol the interval at
+* istarve_max came out 0.7 % long.
+.options rshunt=1e12 trtol=1
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -35,53 +39,31 @@ xc7 inb x7 vc rdb w7 r vss sca_cell
 .ic v(x4)={x_clear} v(x5)={x_clear} v(x6)={x_clear} v(x7)={x_clear}
 
 .control
+set started = `date +%s`
 * FAST END
-tran 5p 16n
-write stress.raw
+save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
+option reltol=3e-4
+tran 50p 16n
 let falls = vector(8)
-let highs = vector(8)
-let tfall = vector(8)
-let trise = vector(8)
 foreach k 0 1 2 3 4 5 6 7
   let high = vecmax(v(w$k))
   let half = high / 2
-  let upper = 0.9 * high
-  let lower = 0.1 * high
   meas tran fall_mid when v(w$k)=half fall=1
-  meas tran fall_top when v(w$k)=upper fall=1
-  meas tran fall_bottom when v(w$k)=lower fall=1
-  meas tran rise_bottom when v(w$k)=lower rise=1
-  meas tran rise_top when v(w$k)=upper rise=1
   let falls[$k] = fall_mid
-  let highs[$k] = high
-  let tfall[$k] = fall_bottom - fall_top
-  let trise[$k] = rise_top - rise_bottom
 end
-meas tran rise_w3 when v(w3)=vecmax(v(w3))/2 rise=1
-let window_ns = (falls[3] - rise_w3) * 1e9
 let gaps = falls[1,7] - falls[0,6]
 let mean_fast = mean(gaps)
 let spread_fast = sqrt(mean((gaps - mean_fast)^2) * 7 / 6) / mean_fast
 let interval_at_max_bias_ns = mean_fast * 1e9
-let w_high_v = vecmin(highs)
-let w_high_max_v = vecmax(highs)
-let w_fall_ps = vecmax(tfall) * 1e12
-let w_rise_ps = vecmax(trise) * 1e12
 echo "interval_at_max_bias_ns = $&interval_at_max_bias_ns"
-echo "w_high_v = $&w_high_v"
-echo "w_high_max_v = $&w_high_max_v"
-echo "w_fall_ps = $&w_fall_ps"
-echo "w_rise_ps = $&w_rise_ps"
-echo "window_ns = $&window_ns"
 set spread_fast = $&spread_fast
 
 * SLOW END
-* A 40 ps print step leaves ngspice's own step control in charge here. Against 10 ps it moves
-* the typ interval by 0.04 % and takes 40 % less time.
 alterparam ist={istarve_min}
 reset
 save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
-tran 40p 40n
+option reltol=1e-3
+tran 50p 40n
 let falls = vector(8)
 foreach k 0 1 2 3 4 5 6 7
   let high = vecmax(v(w$k))
@@ -96,5 +78,8 @@ let interval_at_min_bias_ns = mean_slow * 1e9
 let dtnl_sigma_pct = 100 * max($spread_fast, spread_slow)
 echo "interval_at_min_bias_ns = $&interval_at_min_bias_ns"
 echo "dtnl_sigma_pct = $&dtnl_sigma_pct"
+set ended = `date +%s`
+let run_time_s = $ended - $started
+echo "run_time_s = $&run_time_s"
 .endc
 .end

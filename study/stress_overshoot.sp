@@ -1,5 +1,5 @@
 gate overshoot of one chain device timed by ngspice's own crossings
-* The fast end of benches/chain.sp, stopped once stage 1 has written. The device is MGN of
+* The run of benches/chain_stress.sp, stopped once stage 1 has written. The device is MGN of
 * stage 0's write driver (gate s, source B), whose gate-to-source voltage passes 1.32 V twice
 * at the fast corners, when B is pulled below ground. tests/test_stress.py compares the time
 * over 1.32 V that the meas lines give with the device stress check's figure for the same
