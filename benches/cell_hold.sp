@@ -20,7 +20,10 @@ xhi inb_hi x_hi vc rdb w r vss sca_cell
 
 .save v(inb_lo) v(x_lo) v(inb_mid) v(x_mid) v(inb_hi) v(x_hi)
 
-.tran 1n {t_end} 0 1n
+* The hold runs at a free step of up to 100 ns; the source corners at the write gate's fall
+* and the clamp are breakpoints, so the step is fine there. Against a 1 ns step the droop
+* moved by under 1 uV at every corner (doc/signoff_notes.md, Budget).
+.tran 1n {t_end} 0 100n
 
 .meas tran lo_start find par('v(inb_lo) - v(x_lo)') at={t_start}
 .meas tran lo_end find par('v(inb_lo) - v(x_lo)') at={t_start + t_hold}

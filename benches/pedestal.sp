@@ -18,7 +18,9 @@ pedestal of the storage node: write switch opened by its own driver, seven input
 * The last write line falls at about 6.6 ns at the fast corners, 8.2 ns at typ and 11.9 ns at
 * the slow ones, so each run stops 2 ns after it with some room.
 .param stop={vdd < 1.1 ? 15n : vdd < 1.25 ? 12.5n : 10n}
-* reltol=3e-4 moves a pedestal by about 0.05 mV from a 1e-4 run at half the time
+* reltol=3e-4 moves a pedestal by about 0.05 mV from a 1e-4 run at half the time. The step
+* stays at 20 ps: at 50 ps a mismatch sample's pedestal moved by up to 0.22 mV, which doubled
+* the pedestal sigma over the samples (0.04 to 0.11 mV at slow_cold).
 .options rshunt=1e12 reltol=3e-4
 
 vdd vdd 0 {vdd}

@@ -19,7 +19,10 @@ read-out of the 16-cell row: offset and gain of every cell by correlated double 
 * 13 with the last two taken as dummies written after the others, residual_uv (the largest
 * change of AOUT over the last 300 ps before the settled sample, referred to the input) and
 * run_time_s. A level whose transient stops short prints no figure.
+* stress=1 keeps every node of the vin_lo level for the device stress check; the mismatch
+* samples run with stress=0 and keep AOUT alone.
 .param level=0
+.param stress=1
 .param vin={level ? vin_hi : vin_lo}
 .param whigh={vdd < 1.1 ? 1.60 : vdd > 1.3 ? 1.63 : 1.62}
 .param wrise={(vdd > 1.3 ? 0.75n : 0.96n) / 0.8}
@@ -57,6 +60,7 @@ vtread tread_at 0 {tread}
 vtstop tstop_at 0 {tstop}
 vtrup trup_at 0 {rup}
 vtsample tsample_at 0 {sample}
+vstress stress_kept 0 {stress}
 
 * SOURCE, SIN AND AMPLIFIER
 vsrc src 0 {vin}
@@ -151,15 +155,17 @@ let read_start = @vtread[dc]
 let stop = @vtstop[dc]
 let rup = @vtrup[dc]
 let sample = @vtsample[dc]
+let keep = @vstress[dc]
 * vector(n) counts 0 to n - 1, so each starts from zeros.
 let whole = vector(2) * 0
 
 * LEVELS
-* The first run keeps every node for the device stress check; the second saves AOUT alone.
 foreach run 0 1
   if $run eq 1
     alterparam level=1
     reset
+  end
+  if $run eq 1 or keep eq 0
     save v(aout)
   end
   tran 50p $&stop
@@ -171,7 +177,7 @@ foreach run 0 1
   else
     echo "read: level $run stopped at $&reached s of $&stop s"
   end
-  if $run eq 0
+  if $run eq 0 and keep eq 1
     write stress.raw
   end
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
