@@ -48,8 +48,9 @@ or, with `source .venv/bin/activate`, as `icetap build cell ...`. `make test TES
 runs part of the tests.
 
 `.ci/run` puts a new virtual environment without the project's packages first on PATH and runs
-the two commands from an empty HOME. `tests/fresh_machine.sh` runs `make test` (or other goals
-given to it) in a clean copy of the checkout through such an environment.
+the two commands side by side from an empty HOME. `tests/fresh_machine.sh` runs `make test` (or
+other goals given to it) in a clean copy of the checkout through such an environment, and
+`.ci/run` runs the tests that way.
 
 ## Tools
 
@@ -77,11 +78,12 @@ The `*.limits.toml` files in `signoff/` are the locked specification, copied unc
 
 | command | does |
 |---|---|
-| `icetap build cell --cap 100f --out build/cell` | memory cell: one GDS per cell in `build/cell/cells` and `sca_cell.spice` |
+| `icetap build cell --cap 100f --out build/cell` | memory cell: one GDS per cell in `build/cell/cells` and `sca_cell.spice`; every build prints the MOS device count of its blocks, and for the chain and the row that of one cell column |
 | `icetap build prims --out build/prims` | primitive test cells |
 | `icetap build chain --out build/chain` | eight-stage write chain: one GDS per cell in `build/chain/cells` and `sca_chain8.spice` |
 | `icetap build row --cells 16 --cap 100f --out build/row` | capacitor row of 3 to 1024 cells: one GDS per cell in `build/row/cells` and `sca_row16.spice` |
 | `python3 -m icetap.stress RUN_FOLDER` | device stress check on a testbench run that wrote `stress.raw`: per class the largest voltage held longer than 100 ps and the largest peak, each with its device (`--figures` prints the figures only) |
+| `python3 -m icetap.budget RUN_FOLDER` | runs a signoff run folder (`build/signoff/NAME/spec/BENCH/POINT`) again with `rusage all` around each analysis and prints each phase's simulated time, time points, iterations and seconds, the figures of the budget table in `doc/signoff_notes.md` |
 | `icetap merge DIR TOP OUT` | merges the per-cell files under one top cell |
 | `icetap check DIR --layout-only` | own layout rules: each per-cell GDS under 50 KB, and on each merged GDS in DIR a tied dummy at both ends of every capacitor row and a closed ptap ring around its MIM units and storage-node devices |
 | `signoff sim signoff/voltage_plan.toml BENCH --schematic` | a voltage-plan study deck at the five corners |
@@ -89,7 +91,7 @@ The `*.limits.toml` files in `signoff/` are the locked specification, copied unc
 ## Layout
 
 ```
-icetap/      tech, netlist, gds, tile, prims/ (with the row router), sca/, sizing, stress, layout_rules, cli
+icetap/      tech, netlist, gds, tile, prims/ (with the row router), sca/, sizing, stress, budget, layout_rules, cli
 benches/     testbenches of signed-off rows
 study/       voltage-plan, review and pedestal study decks (signoff sim only)
 signoff/     configurations, the locked limits, pending
