@@ -20,7 +20,7 @@ def ran(tmp_path, deck):
 
 # PHASES OF A LOG
 def test_phase_is_the_difference_of_its_rusage_blocks():
-    [phase] = budget.phases((CASES / "one_phase.log").read_text())
+    [phase] = budget.phases((CASES / "one_phase.txt").read_text())
     assert phase.command == "tran 5p 16n"
     assert phase.span == pytest.approx(16e-9)
     assert (phase.points, phase.iterations) == (3220, 8333)
@@ -28,8 +28,8 @@ def test_phase_is_the_difference_of_its_rusage_blocks():
     assert phase.load_seconds == pytest.approx(49.37)
 
 
-@pytest.mark.parametrize("log, says", [("garbled.log", "holds no number"), ("no_end.log", "no end"),
-                                       ("no_load.log", "load_seconds"), ("no_span.log", "lacks")])
+@pytest.mark.parametrize("log, says", [("garbled.txt", "holds no number"), ("no_end.txt", "no end"),
+                                       ("no_load.txt", "load_seconds"), ("no_span.txt", "lacks")])
 def test_broken_log_fails(log, says):
     with pytest.raises(budget.BudgetError, match=says):
         budget.phases((CASES / log).read_text())
