@@ -168,6 +168,11 @@ foreach run 0 1
   if $run eq 1 or keep eq 0
     save v(aout)
   end
+  * The mismatch samples measure gain and offset alone. trtol=20 takes 13 % fewer iterations
+  * and moved them by under 0.01 mV and 0.002 % in a sample at typ and one at slow_cold.
+  if keep eq 0
+    option trtol=20
+  end
   tran 50p $&stop
   * A run that stops short, or has no time vector at all, prints no figure.
   let reached = 0
