@@ -15,6 +15,8 @@ PHASE = "budget phase:"
 SPAN = "budget span:"
 BEGIN = "budget rusage begin"
 END = "budget rusage end"
+FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no simulations run",
+                    re.IGNORECASE | re.MULTILINE)
 FIELDS = {"Transient timepoints": "points", "Total iterations": "iterations",
           "Total analysis time (seconds)": "seconds", "Matrix load time": "load_seconds"}
 
@@ -33,18 +35,18 @@ class Phase:
     load_seconds: float  # device evaluation
 
 
-def measured(line):
+def measured(line, timed):
     """Control lines that cost the analysis on the line given."""
     usage = [f"echo \"{BEGIN}\"", "rusage all", f"echo \"{END}\""]
-    span = ["let budget_span = 0", "let budget_span = time[length(time) - 1]",
-            f"echo \"{SPAN} $&budget_span\""]
-    return usage + [line, f"echo \"{PHASE} {line.strip()}\""] + span + usage
+    span = ["let budget_span = time[length(time) - 1]"] if timed else ["let budget_span = 0"]
+    return usage + [line, f"echo \"{PHASE} {line.strip()}\""] + span + \
+        [f"echo \"{SPAN} $&budget_span\""] + usage
 
 
 def instrument(deck):
     """The deck with each analysis bracketed by rusage, so that it can be costed alone."""
     lines = deck.splitlines()
-    dotted = any(DOT_ANALYSIS.match(line) for line in lines)
+    dotted = [match.group(1).lower() for match in map(DOT_ANALYSIS.match, lines) if match]
     out, inside, control = [], False, False
     for line in lines:
         word = line.strip().lower()
@@ -52,11 +54,12 @@ def instrument(deck):
             inside = control = True
         elif word.startswith(".endc"):
             inside = False
-        if inside and ANALYSIS.match(line):
-            out += measured(line)
+        if inside and (match := ANALYSIS.match(line)):
+            timed = match.group(1).lower() == "tran" or match.group(1).lower() == "run" and "tran" in dotted
+            out += measured(line, timed)
             continue
         if word == ".end" and dotted and not control:
-            out += [".control", *measured("run"), ".endc"]
+            out += [".control", *measured("run", "tran" in dotted), ".endc"]
         out.append(line)
     if not any(line.startswith("echo \"" + PHASE) for line in out):
         raise BudgetError("the deck holds no analysis to cost")
@@ -128,9 +131,11 @@ def run(folder, init_dir, scratch):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=scratch, env=environment,
                           capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (scratch / "budget.log").write_text(log)
-    if done.returncode != 0:
-        raise BudgetError(f"ngspice exited {done.returncode}; see {scratch / 'budget.log'}")
+    # ngspice -b exits 0 after most errors, so the log is read for them too
+    failed = FAILED.search(log)
+    if done.returncode != 0 or failed:
+        said = log[failed.start():].splitlines()[0].strip() if failed else ""
+        raise BudgetError(f"ngspice exited {done.returncode}" + (f" after '{said}'" if said else ""))
     return log
 
 

@@ -71,3 +71,13 @@ def test_dot_analysis_gets_its_own_control_block(tmp_path):
 
 def test_missing_run_folder_fails(tmp_path):
     assert budget.main([str(tmp_path / "nothing")]) == 2
+
+
+def test_deck_that_ngspice_refuses_fails(tmp_path):
+    with pytest.raises(budget.BudgetError, match="ngspice exited"):
+        ran(tmp_path, "broken.sp")
+
+
+def test_ac_phase_has_no_span(tmp_path):
+    [phase] = ran(tmp_path, "divider_ac.sp")
+    assert phase.command.startswith("ac ") and phase.span == 0 and phase.points == 0
