@@ -22,7 +22,7 @@ xhi inb_hi x_hi vc rdb w r vss sca_cell
 
 * The hold runs at a free step of up to 100 ns; the source corners at the write gate's fall
 * and the clamp are breakpoints, so the step is fine there. Against a 1 ns step the droop
-* moved by under 1 uV at every corner (doc/signoff_notes.md, Budget).
+* moved by under 1 uV at every corner (doc/signoff_notes.md, Memory cell).
 .tran 1n {t_end} 0 100n
 
 .meas tran lo_start find par('v(inb_lo) - v(x_lo)') at={t_start}

@@ -12,8 +12,8 @@ write chain intervals at both ends of the starve bias
 .param x_clear={vr + vin_lo - vb}
 * Both ends step at 50 ps at most, and the crossings are read from ngspice's own time points
 * (no interp). trtol=1, and reltol=3e-4 at istarve_max, keep the intervals within 0.1 % and
-* DTNL within 0.06 percentage points of a run at a 5 ps step. At the default trtol the interval at
-* istarve_max came out 0.7 % long.
+* DTNL within 0.06 percentage points of a run at a 5 ps step; at the default trtol the
+* interval at istarve_max came out 0.7 % long.
 .options rshunt=1e12 trtol=1
 
 vdd vdd 0 {vdd}

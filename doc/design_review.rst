@@ -10,7 +10,8 @@ the design review of the fixed boost reference that the voltage-plan study propo
 change, and ran single devices and one cell on the kit's models in ngspice. Rows 24 to 31 are
 the design review of the write chain and its bootstrapped driver (plan step 2). Rows 32 to 37
 are the design review of the read end of the capacitor row (plan step 4), and row 38 was found
-by the read testbench on the extracted row.
+by the read testbench on the extracted row. Rows 39 to 42 are findings 26 to 29 of *Design
+review of the channel plan* (budgets), with the testbench economy that answers them.
 
 Where a test does not exist yet, the row names the step of the plan's order of work that adds
 it. Figures in rows 1 to 15 are the hand calculations and single-device runs behind the
@@ -379,6 +380,39 @@ Findings
      - Open: a longer write window (more lines high at once), a wider write switch, or a
        faster rise with its stress case judged again; chosen with the channel (plan step 5).
      - Row ``gain_sigma_mismatch`` of ``signoff/sca_read.toml`` (pending).
+   * - 39
+     - The budget priced only the read testbench's mismatch runs. The chain testbench with its
+       mismatch samples, the pedestal testbench and its fault, the droop and pattern rows at
+       five corners and the stretch rows all simulate too.
+     - high
+     - A budget table in the sign-off notes, one line for each testbench, stretch row and
+       fault run, with runs, phases, step, measured cost per phase and totals in core-minutes
+       and in wall time on 8 and 2 cores, and projected lines for ``sca16`` and ``sca64``.
+     - ``doc/signoff_notes.md``, Budget (per-phase costs from ``python3 -m icetap.budget``,
+       ``tests/test_budget.py``); CI time on two cores recorded at each landing.
+   * - 40
+     - The chain testbench ran its 5 ps pass, with every node kept, in each of its ten
+       mismatch samples and in each run of the mirror fault.
+     - high
+     - ``benches/chain_stress.sp`` runs the 5 ps pass once a corner for the stress rows and
+       the write-line edges; ``benches/chain.sp`` steps at 50 ps and keeps the write lines
+       alone. The read testbench's mismatch samples keep AOUT alone (``read_mismatch``).
+     - Budget lines of ``chain``, ``chain_stress``, ``read`` and ``read_mismatch``; the
+       figure changes in the sign-off notes (Write chain, Testbench steps).
+   * - 41
+     - A pattern run waits N reads of t_read = 100 ns; at a 50 ps step a 64-cell run passes
+       signoff's 30-minute limit.
+     - medium
+     - At most 10 ns between read edges, compared once with a 1 ns step; ``minutes`` set on
+       long 64-cell runs.
+     - Open until the pattern testbench exists (plan step 6); its projected budget line is in
+       the sign-off notes.
+   * - 42
+     - A hold at a 1 ns step takes 20,000 points per 20 µs.
+     - medium
+     - Holds at a free step of at most 100 ns, compared once with 1 ns.
+     - ``benches/cell_hold.sp`` (239 points for a 20 µs hold; droop within 0.4 µV of the 1 ns
+       step at every corner, sign-off notes, Memory cell).
 
 Rows 32 to 37 come from the design review of the read end. That review had the plan, the
 earlier findings and the proposed schematic of Cf, Trst, Sbus and the read driver, and ran

@@ -2,12 +2,118 @@
 
 ## CI on two cores
 
-`.ci/run` on a clean clone of commit c8937e8, pinned to two cores of this machine
-(`taskset -c 0,1`) with an empty HOME, was green in 2673 s by its own count (44.6 min). The
-tests through a new environment took 155 s of it, the sca_chain spec check 770 s and its
-mirror fault 321 s, the sca_write spec check 759 s and its input-plate fault 476 s, and
-sca_cell and sca_row well under two minutes each. Other runs used the other six cores of the
-machine at the same time.
+`.ci/run` runs `make test` in a clean copy beside `make`, so the second core is not idle while
+pytest runs its simulations one at a time; the sign-off configurations then keep both cores
+busy apart from the last wave of each check.
+
+Clean clones of commit 2f25e0d (before the budget) and 08e3d9e (the testbenches of the budget
+without the read samples' trtol=20), run at the same time on this machine with an empty HOME,
+the first on cores 0 and 1 and the second on cores 2 and 3, while measurement runs of this
+budget used some of the other four cores for part of the hour:
+
+| check | 2f25e0d | 08e3d9e |
+|---|---|---|
+| tests | 272 s before make | 334 s beside make |
+| sca_cell spec and fault | 20 s, 29 s | 16 s, 36 s |
+| sca_chain spec and mirror fault | 657 s, 242 s | 627 s, 139 s |
+| sca_write spec and input-plate fault | 619 s, 306 s | 585 s, 343 s |
+| sca_row16 spec and faults | 70 s, 7 s | 82 s, 8 s |
+| sca_read spec | 2732 s | 2433 s |
+| whole job | 5023 s (83.7 min), green | 4320 s (72.0 min), red |
+
+The second job was red only because the budget tests' logs had not been committed (`.log`
+files are ignored); they are `.txt` files since commit dfee21f. Both jobs ran slower than the
+57.4 minutes of commit b3d7e55's two-core run, because two CI jobs shared the machine and the
+machine itself slowed during the hour: the same chain run took 42 s at 22:10 and 73 s at
+23:52. The device-iteration count of the budget below, which does not depend on the machine,
+falls from 626 M before to 559 M with every change of this budget (11 %). At the plan's 11 µs
+per device and iteration the simulations alone then take 51 minutes on two cores, over the
+45-minute mark; `icetap:budget:ci_two_cores` in `signoff/pending` keeps the gap open.
+
+## Budget
+
+Almost all of a sign-off's time is spent evaluating MOS models, once per device and Newton
+iteration whether the device switches or not, so a run costs its device count times the
+iterations of its phases. Each phase below was run again from its signoff run folder with
+`rusage all` around the analysis (`python3 -m icetap.budget RUN_FOLDER`), at typ. Devices are
+the MOS instances of the extracted netlists, in which each finger of a multi-finger device is
+its own instance. Iteration counts do not depend on the load of the machine; seconds do. This
+machine gave 7.4 to 9.9 µs per device and iteration at 22:10, with two CI jobs on four
+other cores, and 14 to 16 µs for the same chain run at 23:52, with one two-core CI job beside
+it, so core-minutes below are counted at the plan's 11 µs.
+
+### Lines of the CI configurations
+
+| configuration | line | runs | phases of one run | iterations of one run at typ | device-iterations | core-min at 11 µs | wall, 8 cores | wall, 2 cores |
+|---|---|---|---|---|---|---|---|---|
+| sca_cell | track (AC) | 5 corners | AC sweep, 6 devices | 5 | | under 0.1 | | |
+| sca_cell | hold | 5 corners at 85 °C | 20 µs at up to 100 ns, 6 devices | 489 (239 points) | 15 k | under 0.1 | | |
+| sca_cell | fault venv_setup_removed | 1 command | `make test` on one test file in a new environment | none | | | 0.5 min | 0.5 min |
+| sca_chain | chain | 5 corners + 10 samples at typ (dtnl_sigma, stretch) | 16 ns at istarve_max and 40 ns at istarve_min, both at 50 ps at most, 542 devices | 3,508 + 3,985 | 60.9 M | 11.2 | 1.5 min | 6.0 min |
+| sca_chain | chain_stress | 5 corners | 16 ns at istarve_max at 5 ps, every node kept | 8,333 (3,220 points) | 22.6 M | 4.1 | 0.8 min | 2.5 min |
+| sca_chain | fault mirror_ratio_halved | chain at 5 corners | as chain | 7,493 | 20.3 M | 3.7 | 0.7 min | 2.2 min |
+| sca_write | pedestal | 5 corners, 7 levels each | 7 passes of 10 to 15 ns at 20 ps, 542 devices | 7 x 2,478 (696 points a pass at typ) | 47.0 M | 8.6 | 1.7 min | 5.2 min |
+| sca_write | pedestal_sigma | 10 samples at typ, slow_cold and fast_hot, `levels = 1` | one pass | 2,479 | 40.3 M | 7.4 | 1.0 min | 3.7 min |
+| sca_write | fault write_switch_on_input_plate | pedestal at 5 corners | as pedestal | 17,346 | 47.0 M | 8.6 | 1.7 min | 5.2 min |
+| sca_row | edges (AC) | 5 corners | two AC sweeps, 540 devices | 284 (13.3 s measured) | | 1.1 | 0.2 min | 0.7 min |
+| sca_row | faults edge_dummy_deleted, guard_ring_deleted | 2 commands | `make row` on a patched copy | none | | | 0.1 min | 0.1 min |
+| sca_read | read | 5 corners | 2 levels of 64.7 ns at 50 ps (clear, write pass, hold, 16 reads of 3 ns), 540 devices | 8,587 + 9,621 | 49.2 M | 9.0 | 1.8 min | 5.4 min |
+| sca_read | read_mismatch | 10 samples at typ, slow_cold and fast_hot | as read, AOUT kept alone, trtol=20 | 15,592 | 253.4 M | 46.5 | 6.2 min | 23.2 min |
+| tests | `make test` | 4 simulations | read, chain and one pedestal level at typ, the overshoot study at fast_cold | 18,208 + 7,493 + 2,479 + 3,774 | 17.3 M | 3.2 | 3.2 min | 3.2 min |
+| sca16 | every row | none yet | the channel is not built | | | | | |
+| total | | | | | 559 M | 102 | | |
+
+Wall times are those of the line alone: the runs in waves of 8 or 2, each run at 11 µs per
+device and iteration. No testbench in CI waits between read edges for longer than its 3 ns
+cycle yet; the pattern testbench's waits of t_read are projected below at 10 ns at most. Each level of the read testbench spends about 920 of its iterations
+(11 %) on the operating point, where ngspice falls back to gmin stepping; the chain and
+pedestal passes spend most of theirs on the edges of the pass.
+
+Before this budget the same lines came to 626 M device-iterations (115 core-minutes): the
+chain testbench ran its 16 ns at 5 ps in every run, its ten samples and the mirror fault
+included (11,611 iterations a run against 7,493 now, plus 8,333 for each of the five stress
+runs), the read testbench's samples ran at the default trtol (18,208 iterations), and the
+hold testbench stepped at 1 ns (40,121 iterations, 20,055 points).
+
+### Projected lines of the channel sign-offs
+
+The channel is not built, so its lines are projected from the measured cost per device and
+simulated nanosecond of each kind of phase above and from today's device counts: a column
+of the memory cell, its read-line driver and its chain stage holds 75 MOS devices in the
+schematic and about 85 in extraction (the chain stage's fingers count singly), and the
+channel adds its head, mirror, read end and Sin. That gives about 1,500 devices at 16 cells
+and 5,600 at 64. The rates are those of the typ runs above: 5.6 ms per device and ns at the
+5 ps stress step, 2.3 and 1.0 ms at 50 ps at the two ends of the chain, 2.1 ms for a
+pedestal pass at 20 ps, 1.2 ms for the read testbench at 50 ps (13 % less for mismatch
+samples at trtol=20), 0.25 µs through a hold at a free step, and 25 ms per device for the
+AC sweeps of a bandwidth run. Each testbench follows the plan's testbench economy: a write
+pass at interval_lo, reads of 16 cells in 3 ns cycles, one droop pass with a 20 µs hold,
+pattern reads 100 ns apart with at most 10 ns between read edges, and 20 repeats for noise.
+
+| line | sca16 runs | core-min | sca64 runs | core-min |
+|---|---|---|---|---|
+| bandwidth (AC, three bias levels) | 5 | 3 | 5 | 12 |
+| chain intervals with the dtnl_sigma samples | 15 | 29 | 45 | 820 |
+| chain stress at 5 ps | 5 | 11 | 5 | 106 |
+| pedestal_spread, seven levels | 5 | 34 | 5 | 288 |
+| offset_sigma and gain_sigma | 30 | 104 | 200 | 3,526 |
+| droop | 5 | 3 | 5 | 26 |
+| pattern_disturb, two passes | 5 | 21 | 5 | 286 |
+| noise (stretch) | 5 | 60 | 5 | 498 |
+| fault: write switch quartered (bandwidth) | 5 | 3 | 5 | 12 |
+| fault: mirror ratio halved (chain) | 5 | 10 | 5 | 91 |
+| fault: write switch on the input plate (pedestal) | 5 | 34 | 5 | 288 |
+| total | | 312 | | 5,951 |
+| wall time on 8 cores | | 39 min | | 12.4 h |
+| wall time on 2 cores | | 2.6 h | | 50 h |
+
+With today's columns the 16-cell sign-off alone would take two and a half hours on two cores,
+and the 64-cell one 12 hours on eight against the 4.5 hours a working session allows.
+Offset and gain with their mismatch samples are a third of the 16-cell budget and 60 % of
+the 64-cell one. A 64-cell pedestal run of seven levels and a pattern run of two passes
+(about 58 and 57 minutes) also pass signoff's 30-minute run limit unless `minutes` is set. Every
+line scales with the device count, so the lean write and read drives of plan step 5b (about
+half of today's 75 devices a column) halve it; the 64-cell mismatch runs need more than that.
 
 ## Memory cell, signoff/sca_cell.toml
 
@@ -39,6 +145,13 @@ Magic's extraction and run while the CI job used the other cores:
 | track | 3.3 s | 2.9 s | 3.1 s | 2.9 s | 2.6 s |
 | hold (at 85 °C) | 6.7 s | 7.2 s | 7.3 s | 7.5 s | 6.2 s |
 
+The hold testbench now steps freely with at most 100 ns between time points; the source
+corners at the write gate's fall and at the clamp are breakpoints, so the step is fine around
+them. A 20 µs hold takes 239 time points in place of 20,055. Against the 1 ns step, in
+`signoff run signoff/sca_cell.toml` on this machine before and after the change, the droop
+moved by at most 0.4 µV (fast_cold and fast_hot, 1.1128 to 1.1131 mV; typ 0.2792 to
+0.2790 mV; the slow corners 0.0859 to 0.0861 mV).
+
 ## Channel, signoff/sca16.toml
 
 `signoff run signoff/sca16.toml` ends SIGNOFF OPEN: every row of the locked short
@@ -54,8 +167,8 @@ spec check (five corners, ten mismatch samples at typ) took 376 s and the mirror
 3 min more when it runs (a figure from the run before, 191 s). The user time of the whole
 run was 45 core-minutes, so a 2-core machine needs about 25 minutes for it. With the later
 40 ps print step at the slow end it took 18 min 11 s on two cores (spec 770 s, fault 321 s,
-in the two-core CI run above). One run of `benches/chain.sp` (extraction included, both bias ends)
-takes 2 to 4 minutes on one core.
+in the two-core CI run of commit c8937e8). One run of `benches/chain.sp` (extraction included,
+both bias ends) took 2 to 4 minutes on one core before the split of section Testbench steps.
 
 DRC and LVS are clean on `sca_chain8`, the three primitive test cells and the memory cell
 used as the load. The run ends SIGNOFF FAIL while a row is missed that `signoff/pending`
@@ -76,6 +189,38 @@ does not list, and SIGNOFF OPEN once every missed row is listed there.
 | oxide, peak | at most 1.65 V | 1.327 | 1.295 | 1.294 | 1.447 | 1.431 |
 | channel, peak | at most 1.65 V | 1.325 | 1.240 | 1.206 | 1.443 | 1.426 |
 | junction, peak (printed only) | | 1.626 | 1.603 | 1.623 | 1.630 | 1.650 |
+
+### Testbench steps
+
+The chain has two testbenches. `benches/chain_stress.sp` runs the pass at istarve_max once a
+corner at a 5 ps step with every node kept, for the device stress check and for the write
+lines' high level, rise, fall and window. `benches/chain.sp` runs both bias ends at a step of
+50 ps at most and keeps the eight write lines alone, for the intervals and DTNL, and is the
+bench of the ten mismatch samples and of the mirror fault. Its crossings are read from
+ngspice's own time points, and it runs at trtol=1, with reltol=3e-4 at istarve_max. At the
+default trtol and a 50 ps step the interval at istarve_max came out 0.7 % long at typ, and
+reading the crossings from points interpolated onto the 50 ps grid moved DTNL by up to 0.39
+percentage points in a mismatch sample. Against a run of the same samples at a 5 ps step,
+the chosen setting was within 0.08 % on both intervals and within 0.06 percentage points on
+DTNL (samples 7 and 10). A 50 ps step cannot stand in for the stress run: it cut the brief
+peak of each write line just before it falls, and the lowest high level came out 22 mV low
+at typ.
+
+`signoff run signoff/sca_chain.toml` with the two testbenches, against the same command
+before the change (the old bench at 5 ps through the fast end in every run), at every corner
+and sample:
+
+| figure | largest change | where |
+|---|---|---|
+| interval at istarve_max | +0.52 ps (+0.11 %) | slow_hot, 0.4824 to 0.4829 ns |
+| interval at istarve_min | -0.56 ps (-0.04 %) | fast_cold, 1.2450 to 1.2445 ns |
+| DTNL, ten samples at typ | 0.07 percentage points | sample 3, 5.216 to 5.288 % |
+| write-line levels, fall, stress and peak figures | none | the same 5 ps run |
+
+One run of `benches/chain.sp` at typ now takes 7,493 Newton iterations (3,508 at
+istarve_max, 3,985 at istarve_min) against 11,611 for the old bench (8,333 and 3,278), and
+a run of `benches/chain_stress.sp` 8,333. The mirror fault simulates `benches/chain.sp`
+alone.
 
 ### Device stress by duration
 
@@ -145,8 +290,8 @@ v(inb) - v(x) from the instant the cell's write line falls through 95 % of its h
 
 `signoff run signoff/sca_write.toml` on this 8-core machine ended SIGNOFF PASS in 8 min 21 s
 (48 core-minutes). DRC, LVS and extraction of the cell and the chain took 28 s, the spec
-check 266 s and the input-plate fault 234 s. In the two-core CI run above they took 759 s and
-476 s.
+check 266 s and the input-plate fault 234 s. In the two-core CI run of commit c8937e8 they
+took 759 s and 476 s.
 
 | corner | spread, worst cell | first | middle | last | pedestal, middle cell at 0.6 V | W high | W fall slew | run time |
 |---|---|---|---|---|---|---|---|---|
@@ -247,12 +392,14 @@ build/row --layout-only`.
 
 ## Read end, signoff/sca_read.toml
 
-`signoff run signoff/sca_read.toml` on this machine (8 cores, while no other job ran) ended
-SIGNOFF FAIL, each failing row in `signoff/pending`, in 7 min 53 s wall and 55 core-minutes:
-DRC 14 s and LVS 6 s on `sca_row16` and `test_read_driver` (both clean), extraction 6 s,
-spec 470 s for 35 runs of `benches/read.sp` (five corners and 10 mismatch samples at typ,
-slow_cold and fast_hot), 74 to 107 s each. The read driver's footprint is 9.04 x 89.2 µm
+`signoff run signoff/sca_read.toml` on this machine (8 cores, while no other job ran) took
+7 min 53 s wall and 55 core-minutes: DRC 14 s and LVS 6 s on `sca_row16` and
+`test_read_driver` (both clean), extraction 6 s, spec 470 s for 35 runs of `benches/read.sp`
+(five corners and 10 mismatch samples at typ, slow_cold and fast_hot), 74 to 107 s each. The read driver's footprint is 9.04 x 89.2 µm
 (806 µm², the `test_read_driver` area figure), the 16-cell row with its read end 26369 µm².
+The same command with the mismatch bench entry below printed `SIGNOFF OPEN sca_read (not
+signed off): 4 passed; open: spec`, with gain_sigma_mismatch, stress_oxide and stress_channel
+missed and listed in `signoff/pending`.
 
 | corner | mean gain | gain sigma | over cells 0 to 13 | offset sigma | over cells 0 to 13 | read residual |
 |---|---|---|---|---|---|---|
@@ -301,6 +448,28 @@ about two thirds of the first run's time; a mismatch sample at fast_hot that sto
 at reltol 3e-4 ran through at 1e-3. A print step of
 100 ps in place of 50 ps moved the residual at typ from 0.2 µV to 8.7 µV, numerical noise of
 the order of the slow corners' margin, so the step stays at 50 ps.
+
+### Mismatch samples
+
+The mismatch rows run the same deck through their own bench entry, `read_mismatch`, with
+`stress = 0`, so that a sample keeps AOUT alone and writes no stress waveform; the stress rows
+are judged on the five nominal runs of `read`. A sample also runs at trtol=20, because it
+measures gain and offset alone. On typ sample 1 and slow_cold sample 2 that took 13 % fewer
+Newton iterations (17,885 to 15,592 and 17,963 to 15,693) and moved gain sigma by at most
+0.0014 percentage points and offset sigma by at most 5 µV; trtol=50 saved no more.
+
+The step itself could not be relaxed without moving the figures. On the typ deck (two levels,
+8,587 and 9,621 iterations at the 50 ps step), a 100 ps largest step with reltol 3e-4 moved
+gain sigma over cells 0 to 13 from 0.0153 % to 0.0055 % and took longer; trtol=1 took longer
+with the same figures; abstol=1e-10 gave the same time; the gear method moved the mean gain
+by 0.2 %. On slow_cold sample 2 a 100 ps step moved offset sigma from 2.88 to 3.01 mV, past
+the limit, and saved 11 % of the iterations.
+
+A new draw of the samples, `signoff sim signoff/sca_read.toml read_mismatch --corner
+slow_cold --samples 10 --seed 20261221`, gave offset sigma 1.56 to 3.17 mV, over the 3 mV
+limit in one sample (612210004), and gain sigma 0.83 to 1.76 %, over 0.3 % in all ten. The
+cause is the write settling of design review row 38; the draw stands in `signoff/pending` as
+`icetap:mismatch:read_seed_20261221`.
 
 ### VH plus and minus 5 %
 
