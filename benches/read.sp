@@ -168,8 +168,8 @@ foreach run 0 1
   if $run eq 1 or keep eq 0
     save v(aout)
   end
-  * The mismatch samples measure gain and offset alone. trtol=20 takes 13 % fewer iterations
-  * and moved them by under 0.01 mV and 0.002 % in a sample at typ and one at slow_cold.
+  * The mismatch samples measure gain and offset alone. trtol=20 takes 13 % fewer iterations;
+  * over the 30 samples offset sigma moved by at most 0.031 mV and gain sigma by 0.0096 %.
   if keep eq 0
     option trtol=20
   end

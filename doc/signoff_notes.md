@@ -30,6 +30,12 @@ falls from 626 M before to 559 M with every change of this budget (11 %). At the
 per device and iteration the simulations alone then take 51 minutes on two cores, over the
 45-minute mark; `icetap:budget:ci_two_cores` in `signoff/pending` keeps the gap open.
 
+On all eight cores, `.ci/run` on a clean clone of commit 2c89b7b with an empty HOME was
+green in 1541 s (25.7 min) by its own count, with the chain run of the budget at 11.2 to
+12.7 µs per device and iteration just before it. The tests took 392 s beside make; the spec
+check and faults took 3 s and 50 s for sca_cell, 258 s and 85 s for sca_chain, 248 s and
+188 s for sca_write, 42 s and 9 s for sca_row16, and 585 s for sca_read.
+
 ## Budget
 
 Almost all of a sign-off's time is spent evaluating MOS models, once per device and Newton
@@ -455,8 +461,11 @@ The mismatch rows run the same deck through their own bench entry, `read_mismatc
 `stress = 0`, so that a sample keeps AOUT alone and writes no stress waveform; the stress rows
 are judged on the five nominal runs of `read`. A sample also runs at trtol=20, because it
 measures gain and offset alone. On typ sample 1 and slow_cold sample 2 that took 13 % fewer
-Newton iterations (17,885 to 15,592 and 17,963 to 15,693) and moved gain sigma by at most
-0.0014 percentage points and offset sigma by at most 5 µV; trtol=50 saved no more.
+Newton iterations (17,885 to 15,592 and 17,963 to 15,693); trtol=50 saved no more. Over the
+30 samples of the CI run of commit 2c89b7b against that of 2f25e0d, offset sigma moved by at
+most 0.031 mV (slow_cold sample 6, 2.122 to 2.092 mV) and gain sigma by at most 0.0096
+percentage points (the same sample); the same 20 samples stay over the gain row, and the
+largest offset sigma stays 2.88 mV. The nominal read runs give the same figures as before.
 
 The step itself could not be relaxed without moving the figures. On the typ deck (two levels,
 8,587 and 9,621 iterations at the 50 ps step), a 100 ps largest step with reltol 3e-4 moved
