@@ -71,9 +71,10 @@ it, so core-minutes below are counted at the plan's 11 µs.
 
 Wall times are those of the line alone: the runs in waves of 8 or 2, each run at 11 µs per
 device and iteration. No testbench in CI waits between read edges for longer than its 3 ns
-cycle yet; the pattern testbench's waits of t_read are projected below at 10 ns at most. Each level of the read testbench spends about 920 of its iterations
-(11 %) on the operating point, where ngspice falls back to gmin stepping; the chain and
-pedestal passes spend most of theirs on the edges of the pass.
+cycle yet; the pattern testbench's waits of t_read are projected below at 10 ns at most.
+Each level of the read testbench spends about 920 of its iterations (11 %) on the operating
+point, where ngspice falls back to gmin stepping; the chain and pedestal passes spend most
+of theirs on the edges of the pass.
 
 Before this budget the same lines came to 626 M device-iterations (115 core-minutes): the
 chain testbench ran its 16 ns at 5 ps in every run, its ten samples and the mirror fault
@@ -88,38 +89,39 @@ simulated nanosecond of each kind of phase above and from today's device counts:
 of the memory cell, its read-line driver and its chain stage holds 75 MOS devices in the
 schematic and about 85 in extraction (the chain stage's fingers count singly), and the
 channel adds its head, mirror, read end and Sin. That gives about 1,500 devices at 16 cells
-and 5,600 at 64. The rates are those of the typ runs above: 5.6 ms per device and ns at the
-5 ps stress step, 2.3 and 1.0 ms at 50 ps at the two ends of the chain, 2.1 ms for a
-pedestal pass at 20 ps, 1.2 ms for the read testbench at 50 ps (13 % less for mismatch
-samples at trtol=20), 0.25 µs through a hold at a free step, and 25 ms per device for the
-AC sweeps of a bandwidth run. Each testbench follows the plan's testbench economy: a write
-pass at interval_lo, reads of 16 cells in 3 ns cycles, one droop pass with a 20 µs hold,
-pattern reads 100 ns apart with at most 10 ns between read edges, and 20 repeats for noise.
+and 5,600 at 64. The rates are the iterations per simulated nanosecond of the typ runs
+above at 11 µs per device and iteration: 5.7 ms per device and ns at the 5 ps stress step,
+2.4 and 1.1 ms at 50 ps at the two ends of the chain, 2.2 ms for a pedestal pass at 20 ps,
+1.5 ms for the read testbench at 50 ps (1.3 ms for mismatch samples at trtol=20), 0.27 µs
+through a hold at a free step, and 31 ms per device for the AC sweeps of a bandwidth run.
+Each testbench follows the plan's testbench economy: a write pass at interval_lo, reads of
+16 cells in 3 ns cycles, one droop pass with a 20 µs hold, pattern reads 100 ns apart with at
+most 10 ns between read edges, and 20 repeats for noise.
 
 | line | sca16 runs | core-min | sca64 runs | core-min |
 |---|---|---|---|---|
-| bandwidth (AC, three bias levels) | 5 | 3 | 5 | 12 |
-| chain intervals with the dtnl_sigma samples | 15 | 29 | 45 | 820 |
-| chain stress at 5 ps | 5 | 11 | 5 | 106 |
-| pedestal_spread, seven levels | 5 | 34 | 5 | 288 |
-| offset_sigma and gain_sigma | 30 | 104 | 200 | 3,526 |
-| droop | 5 | 3 | 5 | 26 |
-| pattern_disturb, two passes | 5 | 21 | 5 | 286 |
-| noise (stretch) | 5 | 60 | 5 | 498 |
-| fault: write switch quartered (bandwidth) | 5 | 3 | 5 | 12 |
-| fault: mirror ratio halved (chain) | 5 | 10 | 5 | 91 |
-| fault: write switch on the input plate (pedestal) | 5 | 34 | 5 | 288 |
-| total | | 312 | | 5,951 |
-| wall time on 8 cores | | 39 min | | 12.4 h |
-| wall time on 2 cores | | 2.6 h | | 50 h |
+| bandwidth (AC, three bias levels) | 5 | 4 | 5 | 15 |
+| chain intervals with the dtnl_sigma samples | 15 | 31 | 45 | 867 |
+| chain stress at 5 ps | 5 | 12 | 5 | 109 |
+| pedestal_spread, seven levels | 5 | 35 | 5 | 302 |
+| offset_sigma and gain_sigma | 30 | 129 | 200 | 4,367 |
+| droop | 5 | 4 | 5 | 32 |
+| pattern_disturb, two passes | 5 | 27 | 5 | 361 |
+| noise (stretch) | 5 | 76 | 5 | 627 |
+| fault: write switch quartered (bandwidth) | 5 | 4 | 5 | 15 |
+| fault: mirror ratio halved (chain) | 5 | 10 | 5 | 96 |
+| fault: write switch on the input plate (pedestal) | 5 | 35 | 5 | 302 |
+| total | | 366 | | 7,091 |
+| wall time on 8 cores | | 46 min | | 14.8 h |
+| wall time on 2 cores | | 3.1 h | | 59 h |
 
-With today's columns the 16-cell sign-off alone would take two and a half hours on two cores,
-and the 64-cell one 12 hours on eight against the 4.5 hours a working session allows.
-Offset and gain with their mismatch samples are a third of the 16-cell budget and 60 % of
-the 64-cell one. A 64-cell pedestal run of seven levels and a pattern run of two passes
-(about 58 and 57 minutes) also pass signoff's 30-minute run limit unless `minutes` is set. Every
-line scales with the device count, so the lean write and read drives of plan step 5b (about
-half of today's 75 devices a column) halve it; the 64-cell mismatch runs need more than that.
+With today's columns the 16-cell sign-off alone would take three hours on two cores, and the
+64-cell one 15 hours on eight against the 4.5 hours a working session allows. Offset and gain
+with their mismatch samples are a third of the 16-cell budget and 62 % of the 64-cell one. A
+64-cell pedestal run of seven levels and a pattern run of two passes (about 60 and 72
+minutes) also pass signoff's 30-minute run limit unless `minutes` is set. Every line scales
+with the device count, so the lean write and read drives of plan step 5b (about half of
+today's 75 devices a column) halve it; the 64-cell mismatch runs need more than that.
 
 ## Memory cell, signoff/sca_cell.toml
 
