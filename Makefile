@@ -1,6 +1,6 @@
 CAP ?= 100f
 SOURCES = $(wildcard icetap/*.py icetap/*/*.py)
-CONFIGS = sca_cell sca_chain sca_write sca_row sca_read sca16
+CONFIGS = sca_cell sca_chain sca_write sca_row sca_read sca_input sca16
 TESTS = tests
 TOOLS = signoff ngspice magic netgen klayout
 
@@ -34,7 +34,7 @@ tools:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make: no IHP SG13G2 kit under PDK_ROOT ('$(PDK_ROOT)')" >&2; exit 1; }
 
 # LAYOUTS AND NETLISTS
-PRIMS = test_nmos_nf3 test_pmos_nf2 test_ring test_cmim_20f test_cmim_row4 test_starved_inv test_mirror test_write_driver test_tgate test_read_driver
+PRIMS = test_nmos_nf3 test_pmos_nf2 test_ring test_cmim_20f test_cmim_row4 test_starved_inv test_mirror test_write_driver test_tgate test_read_driver test_sin_switch
 
 cell: build/cell/sca_cell.gds $(PRIMS:%=build/prims/%.gds)
 

@@ -11,7 +11,8 @@ change, and ran single devices and one cell on the kit's models in ngspice. Rows
 the design review of the write chain and its bootstrapped driver (plan step 2). Rows 32 to 37
 are the design review of the read end of the capacitor row (plan step 4), and row 38 was found
 by the read testbench on the extracted row. Rows 39 to 42 are findings 26 to 29 of *Design
-review of the channel plan* (budgets), with the testbench economy that answers them.
+review of the channel plan* (budgets), with the testbench economy that answers them. Rows 43
+to 49 are the design review of the input switch Sin and its refresh (plan step 5a).
 
 Where a test does not exist yet, the row names the step of the plan's order of work that adds
 it. Figures in rows 1 to 15 are the hand calculations and single-device runs behind the
@@ -171,8 +172,9 @@ Findings
        long armed wait is sampled through a weak or open Sin, and no testbench waits.
      - high
      - Sin's boost is refreshed while SIN_EN is high, so the wait before WSTART is unbounded.
-     - ``signoff sim signoff/review_cases.toml boost_hold --schematic --corner typ,fast_hot``,
-       step 5: armed-wait testbench.
+     - ``signoff sim signoff/review_cases.toml boost_hold --schematic --corner typ,fast_hot``;
+       rows ``armed_shift`` and ``armed_drift`` of ``signoff/sca_input.toml`` (``benches/armed.sp``,
+       100 µs armed with the two halves of Sin taking turns at 250 kHz).
    * - 17
      - A cell whose write switch turns on pulls its storage node from VC + Vin - Vold to VC and
        kicks INB while its neighbours track. With old contents at vin_hi from an unread pass
@@ -197,8 +199,10 @@ Findings
        gives 1.16 to 1.24 V at every corner, and the cell pole is 1.49 GHz at slow_hot
        (``doc/voltage_plan.md``, revision). No input slope limit is needed.
      - Voltage-plan study (``stress --at vh=1.0 --at tedge=200p,1n``), step 2: device stress
-       check, step 5: a stress testbench with a full-scale 800 MHz sine and the fastest step
-       at IN through the real Sin.
+       check; rows ``stress_oxide``, ``stress_channel``, ``stress_junction``, ``peak_oxide`` and
+       ``peak_channel`` of ``signoff/sca_input.toml`` (``benches/fast_input.sp``: a full-scale
+       800 MHz sine and 50 ps steps at IN through the extracted Sin onto the extracted 16-cell
+       row, at VH 0.95, 1.0 and 1.05 V).
    * - 19
      - The locked corners vary VDD only, so no sign-off run sees a VH error. With VH 5 % high
        at 1.2 V the two-step read drive reaches 1.36 V from gate to node at slow_cold.
@@ -222,7 +226,9 @@ Findings
        rejected for the write switch.
      - high
      - Sin's boost capacitor is charged from VH like the line drivers.
-     - Step 5: Sin in the fast-edge stress testbench of row 18.
+     - The stress rows of ``signoff/sca_input.toml`` named in row 18, on every device of the
+       extracted Sin; ``study/sin.sp`` (``signoff sim signoff/voltage_plan.toml sin --schematic``)
+       judges the refresh changeovers and SIN_EN's edges.
    * - 22
      - A regulated VH of 1.2 V cannot be made from VDD = 1.08 V without a charge pump, and a
        read level of VR + VH needs VR inside the block, while VR belongs to the testbench.
@@ -413,6 +419,75 @@ Findings
      - Holds at a free step of at most 100 ns, compared once with 1 ns.
      - ``benches/cell_hold.sp`` (239 points for a 20 µs hold; droop within 0.4 µV of the 1 ns
        step at every corner, sign-off notes, Memory cell).
+   * - 43
+     - A REFRESH edge that meets PASS's rising edge leaves the hold-off latch part-way, and it
+       resolves late: at slow_cold, with REFRESH 0.1204 to 0.13 ns ahead of PASS and PASS
+       rising with the first write line, the halves change over 1.0 to 3.9 ns into the pass
+       and a cell's sample moves by 2.3 to 46.3 mV (schematic, six model cells, 0.33 pF
+       bus). The window is about 8 ps per edge, some 4 in a million triggers at 250 kHz.
+     - medium
+     - Open: PASS must lead the first write line by the latch's resolution and a changeover,
+       about 2 ns at slow_cold, which the chain's busy latch and a launch delay after WSTART
+       can give (plan step 5c), and the latch needs regeneration with a stated failure rate.
+     - Pending row ``icetap:review:refresh_metastability``.
+   * - 44
+     - The boost holds only while REFRESH runs and PASS falls again. With REFRESH static, or
+       PASS stuck high, the conducting half passes 50 Ω after 49 to 85 µs at fast_hot (45 to
+       85 µs with PASS stuck), 280 to 544 µs at fast_cold and 511 to 1021 µs at typ.
+     - medium
+     - Open: the datasheet states REFRESH as required while SIN_EN is high, with each half
+       period well under 45 µs (the testbenches run 2 µs); the chain's busy latch gets a
+       reset and a timeout (plan step 5c).
+     - Pending row ``icetap:review:refresh_stopped``; an armed run with REFRESH stopped.
+   * - 45
+     - With SIN_EN high through power-up, the selected half's capacitor never charges: its
+       gate drive is 0.40 to 0.58 V at vin_lo and under zero at vin_hi (68 to 854 Ω) until
+       the first REFRESH edge or a time with SIN_EN low.
+     - medium
+     - The clear before each pass has SIN_EN low (section Rules of ``doc/channel.md``), which
+       charges both capacitors; the datasheet states that SIN_EN is low after power-up.
+       Open: a start-up testbench.
+     - Pending row ``icetap:review:sin_startup``.
+   * - 46
+     - The study's stress check fails at the fast corners: on every turn-on of a half, x and b
+       are dragged about 30 mV under ground while en sits at VDD = 1.32 V, and xxn1 holds 1.35
+       to 1.41 V from gate to source for 115 to 135 ps; a REFRESH edge kicks passb a few mV
+       over VDD.
+     - medium
+     - mbl now holds b from a VDD-level gate until six gates after en rises, and the stack
+       lets go of g at once; the study then gives 1.338 to 1.340 V held on xxn1 at the fast
+       corners (from 1.35 to 1.41 V). Open for the rest.
+     - ``study/sin.sp`` (``signoff sim signoff/voltage_plan.toml sin --schematic``); pending
+       rows of ``signoff/sca_input.toml``'s stress rows.
+   * - 47
+     - A fast input couples the off half's 42 µm switch into its gate, down to -0.13 V, while
+       the stack's middle device has its gate at VDD: 1.38 to 1.41 V from gate to drain,
+       held 1.343 V at fast_cold and 1.350 V at fast_hot.
+     - medium
+     - The stack's two lower gates come from inverters supplied from VH (enbh, lateh), so
+       they swing from 0 to 1.0 V.
+     - Rows ``stress_oxide`` and ``stress_channel`` of ``signoff/sca_input.toml``
+       (``benches/fast_input.sp``).
+   * - 48
+     - A changeover moves IN by 31 to 102 mV and INB by 31 to 133 mV for up to 1.35 ns, and
+       draws 91 to 204 fC from the source. Inside one channel the hold-off keeps it out of a
+       pass, but it reaches the signal source and anything that shares IN, such as the planned
+       four-channel tile.
+     - low
+     - Stated in ``doc/channel.md`` (Input switch); the tile (later work) staggers or
+       synchronises the channels' REFRESH.
+     - Open until the tile exists.
+   * - 49
+     - The off half's switch loads INB: 84 µm of switch sit on the bus against about 34 µm in
+       the plan, which costs 2.1 to 2.5 % of bandwidth in a lumped schematic.
+     - low
+     - The bandwidth testbench runs the extracted Sin with both halves.
+     - Row ``bandwidth`` of ``signoff/sca_input.toml``.
+
+Rows 43 to 49 come from the design review of the input switch. That review had the plan, the
+earlier findings and the proposed schematic of Sin (``study/sin.spice`` as of the version
+with the stack's lower gates at VDD), and ran ngspice on the schematic at the five corners.
+Its figures are schematic figures; row 47's fix and part of row 46's came after it.
 
 Rows 32 to 37 come from the design review of the read end. That review had the plan, the
 earlier findings and the proposed schematic of Cf, Trst, Sbus and the read driver, and ran

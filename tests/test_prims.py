@@ -277,3 +277,67 @@ def test_tgate_refuses_bad_sizes(sizes, parameter):
 
     with pytest.raises(ValueError, match=rf"tgate: {parameter}\b"):
         tgate(Library(), **sizes)
+
+
+# INPUT SWITCH
+SIN_PORTS = ["IN", "INB", "SIN_EN", "REFRESH", "PASS", "VH", "VDD", "VSS", "TA", "BA"]
+
+
+def test_sin_switch_ports_and_devices():
+    from icetap.netlist import mos_count
+    from icetap.prims.sin import sin_switch
+
+    library = Library()
+    switch = sin_switch(library)
+    assert switch.circuit.ports == SIN_PORTS
+    assert {port.name for port in switch.ports} == set(SIN_PORTS)
+    metals = {port.name: port.metal for port in switch.ports}
+    assert metals["IN"] == metals["INB"] == "Metal5"
+    assert {metals[net] for net in SIN_PORTS[2:8]} == {"Metal4"}
+    assert switch.port("IN").box.right < switch.port("INB").box.left
+    assert switch.port("INB").box.top == switch.bbox().top
+
+    assert mos_count(switch.circuit) == 80
+    assert mos_count(switch.circuit, ("cap_cmim",)) == 2
+    devices = {device.name: device for device in switch.circuit.instances[0].circuit.devices}
+    assert devices["sw"].nets == ["inb", "g", "in", "vss"]
+    assert devices["sw"].params == {"w": pytest.approx(42e-6), "l": pytest.approx(0.13e-6), "ng": 7}
+    assert devices["cb"].nets == ["t", "b"]
+    assert devices["cb"].params == {"w": pytest.approx(25.6e-6), "l": pytest.approx(25.6e-6)}
+
+
+# The stack's gates swing to VH, from inverters whose PMOS sit in the VDD well.
+@pytest.mark.parametrize("name, nets, width", [
+    ("pd1", ["gm", "enbh", "gm2", "vss"], 4e-6),
+    ("pd2", ["gm2", "lateh", "vss", "vss"], 4e-6),
+    ("eh_n", ["enbh", "en", "vss", "vss"], 1e-6),
+    ("eh_p", ["enbh", "en", "vh", "vdd"], 2e-6),
+    ("d7_n", ["lateh", "d5", "vss", "vss"], 1e-6),
+    ("d7_p", ["lateh", "d5", "vh", "vdd"], 2e-6),
+])
+def test_sin_switch_stack_gates(name, nets, width):
+    from icetap.prims.sin import sin_switch
+
+    half = sin_switch(Library()).circuit.instances[0].circuit
+    device = {device.name: device for device in half.devices}[name]
+    assert device.nets == nets
+    assert device.params["w"] == pytest.approx(width)
+    assert device.params["l"] == pytest.approx(0.13e-6)
+
+
+def test_sin_switch_late_drives_only_the_plate_pulldown():
+    from icetap.prims.sin import sin_switch
+
+    half = sin_switch(Library()).circuit.instances[0].circuit
+    assert [device.name for device in half.devices if device.nets[1] == "late"] == ["bl"]
+
+
+def test_sin_switch_files_and_height(tmp_path):
+    from icetap.prims.sin import sin_switch
+    from icetap.sca.row import row
+
+    library = Library()
+    switch = sin_switch(library)
+    files = gds.write_cells(library.layout, tmp_path)
+    assert all(path.stat().st_size < CELL_FILE_LIMIT for path in files)
+    assert switch.bbox().height() <= row(Library()).bbox().height()

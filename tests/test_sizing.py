@@ -472,3 +472,32 @@ def test_sizing_levels_are_the_voltage_plan():
     text = (ROOT / "benches" / "plan.spice").read_text()
     plan = {name: float(value) for name, value in re.findall(r"\b(vc|vr)=([0-9.]+)", text)}
     assert plan == {"vc": pytest.approx(sizing.VC), "vr": pytest.approx(sizing.VR)}
+
+
+# INPUT SWITCH
+# Sin's on-resistance at vin_hi, the worst level, on the extracted half A at typ, against
+# the triode resistance of its 42 um with the gate drive that the same run measures.
+SWITCH_WIDTH = 42e-6
+
+
+@pytest.fixture(scope="module")
+def switch_bench(tmp_path_factory):
+    run(["make", "build/prims/test_sin_switch.gds"], 600)
+    run(["signoff", "extract", "signoff/sca_input.toml", "test_sin_switch"], 600)
+    out = tmp_path_factory.mktemp("sin_ron")
+    printed = run(["signoff", "sim", "signoff/sca_input.toml", "sin_ron", "--corner", "typ", "--samples", "0",
+                   "--out", str(out)], 600, judged=True)
+    return {name: figure(printed, name) for name in ("ron_hi_ohm", "vgs_hi_v")}
+
+
+def predicted_switch_ohm(bench, scale=1):
+    return scale * sizing.on_resistance(SWITCH_WIDTH, bench["vgs_hi_v"], 0.9)
+
+
+def test_switch_resistance_matches_bench(switch_bench):
+    assert within_factor(predicted_switch_ohm(switch_bench), switch_bench["ron_hi_ohm"])
+
+
+@pytest.mark.parametrize("scale", [2, 0.5])
+def test_scaled_switch_resistance_is_caught(switch_bench, scale):
+    assert not within_factor(predicted_switch_ohm(switch_bench, scale), switch_bench["ron_hi_ohm"])

@@ -8,6 +8,7 @@ from icetap.prims.mos import nmos, pmos
 from icetap.prims.tie import TIE, guard_ring, ntap, ptap
 from icetap.prims.boost import read_driver, write_driver
 from icetap.prims.mirror import mirror
+from icetap.prims.sin import sin_switch
 from icetap.prims.starved import starved_inv
 from icetap.prims.tgate import tgate
 
@@ -77,14 +78,14 @@ def small_mim_row(library):
 TEST_CELLS = [nmos_fingers, pmos_fingers, ringed_nmos, small_mim, small_mim_row]
 
 
-def _wrapped(library, name, prim, metal="Metal3"):
-    """A row cell placed alone, its ports labelled on the metal where they leave it."""
+def _wrapped(library, name, prim, metals=("Metal3",)):
+    """A row cell placed alone, its ports labelled on the metals where they leave it."""
     canvas = Canvas(library, name)
     ports = canvas.place(prim)
     circuit = Circuit(name, prim.circuit.ports)
     circuit.instance(prim.circuit, "X1", {p: p for p in prim.circuit.ports})
     for port in ports:
-        if port.metal == metal:
+        if port.metal in metals:
             canvas.pin(port.name, port.metal, port.box, label=True)
     return canvas.prim(circuit)
 
@@ -107,7 +108,13 @@ def transmission_gate(library):
 
 def read_line_driver(library):
     # A column's ports leave on its Metal4 risers.
-    return _wrapped(library, "test_read_driver", read_driver(library), metal="Metal4")
+    return _wrapped(library, "test_read_driver", read_driver(library), metals=("Metal4",))
 
 
-TEST_CELLS += [starved, bias_mirror, driver, transmission_gate, read_line_driver]
+def input_switch(library):
+    # IN and INB leave on Metal5, the probes of half A's boost capacitor on its plates, and the
+    # rest on Metal4 risers.
+    return _wrapped(library, "test_sin_switch", sin_switch(library), metals=("Metal4", "Metal5", "TopMetal1"))
+
+
+TEST_CELLS += [starved, bias_mirror, driver, transmission_gate, read_line_driver, input_switch]

@@ -12,12 +12,13 @@ layers, with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim` at 1.2 V. A calibrati
 
 | block | state |
 |---|---|
-| primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack, starved inverter, bias mirror, bootstrapped write-line driver, transmission gate |
+| primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack, starved inverter, bias mirror, bootstrapped write-line driver, transmission gate, bootstrapped input switch |
 | memory cell `sca_cell` | drawn, DRC and LVS clean, signed off with its own rows |
 | write chain `sca_chain8` | eight stages with head and mirror, drawn, DRC and LVS clean, own rows in `signoff/sca_chain.toml` |
 | write path | eight memory cells written by the chain, pedestal rows and the input-plate fault in `signoff/sca_write.toml`, signed off |
 | capacitor row `sca_row16`, `sca_row64` | memory cells with a tied dummy MIM unit at each end and a VC bus in a closed ptap ring, with the read end: Cf, Trst, Sbus and a bootstrapped read-line driver (`prims.read_driver`) under each cell; DRC and LVS clean at 16 and 64 cells, edge rows and the dummy and ring faults in `signoff/sca_row.toml` |
 | read-out of the row | `benches/read.sp` on the extracted 16-cell row with the ideal amplifier: offset, gain, residual and device-stress rows in `signoff/sca_read.toml`, gain sigma with mismatch and the fast corners' held stress not met (see `signoff/pending`) |
+| input switch `test_sin_switch` | bootstrapped Sin of two halves that take turns on a REFRESH clock, held off by PASS during a pass, drawn as a test cell, DRC and LVS clean; on-resistance, bandwidth into the extracted 16-cell row, armed-wait and fast-input stress rows in `signoff/sca_input.toml`, the fast corners' held stress not met (see `signoff/pending`) |
 | channel at 16 and 64 cells | not built |
 | calibration store | release 0.2 |
 
@@ -68,6 +69,7 @@ corners) and is never edited or wrapped here. Its last line is the verdict, and 
 | `signoff/sca_write.toml` | eight memory cells written by the eight-stage chain: pedestal spread over the input range at five corners, pedestal mismatch, the input-plate fault |
 | `signoff/sca_row.toml` | the 16-cell capacitor row (`-D cells=64` for the long one): edge cells against the middle cell, the bare MIM row test cell, the dummy and ring faults |
 | `signoff/sca_read.toml` | the read-out of the extracted 16-cell row with its read end: offset and gain sigma at five corners and in 10 mismatch samples at typ, slow_cold and fast_hot, the read residual, device stress; and the read-driver test cell |
+| `signoff/sca_input.toml` | the input switch ahead of the channel: on-resistance, the specification's bandwidth measurement into the extracted 16-cell row (`-D cells=64` for the long one, outside CI), the armed wait and the device stress with a fast input |
 | `signoff/sca16.toml` | the 16-cell channel against the locked short specification, run in CI |
 | `signoff/sca64.toml` | the 64-cell channel against the binding specification |
 | `signoff/sram8t.toml` | the calibration store |

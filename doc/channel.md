@@ -2,7 +2,8 @@
 
 The channel follows the plan: N memory cells on the input bus INB, written one after the
 other by a starved delay chain and read by charge transfer into Cf with INB clamped to VB.
-The memory cell and an eight-stage write chain are drawn so far. This note holds what they
+The memory cell, an eight-stage write chain, the capacitor row with its read end and the
+input switch are drawn so far. This note holds what they
 and the voltage plan fix for the parts that follow, so that each is built to it.
 
 ## Memory cell
@@ -183,6 +184,99 @@ switches first, so that neither switch carries the whole swing of AOUT or INB.
 
 The figures of the read testbench are in `doc/signoff_notes.md`.
 
+## Input switch
+
+Sin joins the input IN to the bus INB while SIN_EN is high. It is a bootstrapped NMOS, split
+into two halves A and B that take turns, so that the half that is off can recharge its boost
+capacitor while the other conducts. A channel can therefore wait armed for a trigger as long
+as the system likes, and the half that conducts never has its gate held by charge for longer
+than one half-period of REFRESH.
+
+| port | direction | what it is |
+|---|---|---|
+| IN | in | signal input, Metal5, 0.3 to 0.9 V |
+| INB | inout | input bus, Metal5, to the row's INB |
+| SIN_EN | in | 1.2 V logic, high turns Sin on |
+| REFRESH | in | 1.2 V logic square wave: half A conducts while it is low, half B while it is high |
+| PASS | in | 1.2 V logic, high while a write pass runs; REFRESH edges are then held until it falls |
+| VH | in | boost reference, 1.0 V |
+| VDD, VSS | in | logic supply and substrate |
+| TA, BA | probe | plates of half A's boost capacitor, labelled for probes and the AC testbench |
+
+| device | drawn |
+|---|---|
+| switch, each half | NMOS, 7 fingers of 6 µm by 0.13 µm (42 µm), IN to INB |
+| boost capacitor, each half | MIM, 25.6 x 25.6 µm (about 1 pF), top plate on t, Metal5 plate on b |
+| rest of each half | 26 MOS devices: charge, gate and bottom-plate switches, a cascoded stack that holds the gate at 0, a six-gate delay and two inverters supplied from VH |
+| logic | 26 MOS devices: the REFRESH latch, the SIN_EN gating and the drivers of both halves |
+
+**Size.** Sin is at most 50 Ω over the input range at every corner, because the input
+bandwidth is set by the source, Sin, the bus and the write window together (*icetap
+architecture*, Bandwidth budget): with 50 Ω and a window of three the extracted 64-cell row
+reached 934 MHz at slow_hot against the specification's 800 MHz, and with 100 Ω and a window of
+four only 626 MHz. The switch is sized from its drawn fingers and the gate drive the bootstrap
+delivers, 0.87 to 0.92 V in the schematic study, not from VH.
+
+**Bootstrap.** While a half is off, its gate g is held at 0 by a cascoded stack, the bottom
+plate b by mbl, and the top plate t charges to VH through a PMOS whose gate is g. When the
+half turns on, the stack lets go of g, the PMOS mtg joins t to g while mbl still holds b at
+0, and six gates later mbl lets go and mbi, gated by g, lifts b to IN. g then sits at IN plus
+the capacitor's voltage. When the half turns off, mbl takes b to 0 first, so that g falls to
+about VH with it, and the stack drains the rest. Every boosted node is charged from VH, never
+from VDD (design review row 21). The stack's two lower gates swing from 0 to VH, not to VDD:
+a fast input kicks the gate of the half that is off under ground, and the stack's nodes with
+it, and a gate at VDD would then hold more than 1.32 V to its drain at the fast corners.
+
+**Refresh.** The boost capacitor loses its charge through the off stack, the switch's gate
+oxide and the charging PMOS, up to 7.9 mV per 2 µs at fast_hot (schematic study). Two halves
+that take turns make the wait unbounded without a clocked charge pump: REFRESH is a square
+wave from the system, each edge turns one half on and the other off, and each half conducts
+for half a period. The testbenches run REFRESH at 250 kHz, so each half conducts for 2 µs;
+other rates are not characterised. REFRESH must run for as long as SIN_EN is high: with it
+stopped, the conducting half passes 50 Ω after 45 to 85 µs at fast_hot (design review row 44).
+After power-up, SIN_EN must be low once before the first pass, as the clear before each pass
+has it, or the selected half starts with an empty capacitor (row 45).
+
+A changeover moves INB: the turning-off half's gate charge and the turning-on half's boost
+kick the bus for a few hundred picoseconds. It must not fall inside a write pass, so the
+refresh learns of the pass through PASS: REFRESH reaches the halves through a latch that is
+transparent while PASS is low and holds while it is high, so an edge inside a pass takes
+effect when the pass ends. In the channel PASS is the write chain's busy signal, high from
+WSTART's edge until WEND falls (plan step 5c); until that latch is drawn, PASS is a pin of the
+test cell. A pass that starts within a few nanoseconds after a changeover sees the incoming
+half still settling; the armed testbench writes 10 ns after one.
+
+**Armed time.** The storage nodes are not held while the channel waits armed, and they drift
+by their leakage. A channel armed for longer than t_arm = 0.5 ms is cleared again before it
+takes a trigger. The fast-input testbench starts the nodes where t_arm leaves them.
+
+**Figures.** On the extracted cell, `signoff run signoff/sca_input.toml` (ahead of the
+channel; the 64-cell bandwidth from `signoff sim signoff/sca_input.toml input_ac -D cells=64`,
+run outside CI):
+
+| corner | Sin, vin_lo / mid / vin_hi | gate drive | bandwidth, 16 cells | bandwidth, 64 cells | drift over t_arm |
+|---|---|---|---|---|---|
+| typ | 29.3 / 33.9 / 39.4 Ω | 0.881 V | 1158 MHz | 1056 MHz | -7.7 mV |
+| slow_cold | 31.5 / 37.5 / 44.7 Ω | 0.897 V | 846 MHz | 795 MHz | -6.8 mV |
+| slow_hot | 33.6 / 38.5 / 44.3 Ω | 0.892 V | 862 MHz | 805 MHz | -7.6 mV |
+| fast_cold | 26.6 / 30.9 / 36.2 Ω | 0.867 V | 1466 MHz | 1299 MHz | -9.4 mV |
+| fast_hot | 29.2 / 32.7 / 36.9 Ω | 0.862 V | 1402 MHz | 1246 MHz | -11.4 mV |
+
+The on-resistance is the larger of the two halves with 1 mA drawn from INB; the gate drive
+is half A's at vin_hi. The bandwidth is the worst of vin_lo, mid-range and vin_hi, with the
+write gates of the last three cells at the drawn write driver's high level (1.60, 1.62 and
+1.63 V at the slow, typical and fast corners). The 64-cell row misses 800 MHz at slow_cold by
+0.6 %; the plan's 1.68 V write gate is the lever (design review row 19). Over a wait of 100 µs
+armed with REFRESH at 250 kHz, a cell's sample moved by at most 0.039 mV and INB - IN by at
+most 0.27 mV. The fast input holds every device within the stress rule at typ and the slow
+corners; at the fast corners a few nodes of Sin's logic and of half A's bootstrap are kicked
+past the rails, for a held 1.334 V on gate oxide and 1.332 V across a channel (`signoff/pending`).
+The drift over t_arm is found from X8's leakage current and capacitance; against a transient
+of 20 µs on the extracted row (`study/arm_drift.sp`, `signoff sim signoff/sca_input.toml
+arm_drift --corner typ,fast_hot`) the estimate was 0.218 and 0.332 mV where the transient
+gave 0.154 and 0.253 mV, so the testbench starts the nodes 1.3 to 1.4 times as far down as
+they drift.
+
 ## Device stress
 
 `icetap/stress.py` judges every MOS device of a testbench on the node voltages that the
@@ -225,9 +319,10 @@ exit status 2.
   first, and its cascoded pull-down pair conducts only below about 1.2 V, so that no
   device sees more than 1.32 V from drain to source at the slow corners.
 - **Armed wait.** Sin's boost is refreshed while SIN_EN is high, so the wait between
-  SIN_EN and WSTART has no bound. Without refresh a 1 pF boost capacitor loses 100 mV in
-  25 µs at fast_hot.
-- **Input kick.** Sin and the INB wiring together may have at most 150 Ω when on. The
+  SIN_EN and WSTART has no bound (section Input switch). Without refresh a 1 pF boost
+  capacitor loses 100 mV in 25 µs at fast_hot.
+- **Input kick.** Sin and the INB wiring together may have at most 150 Ω when on; Sin
+  itself has at most 50 Ω for the bandwidth (section Input switch). The
   pedestal spread of a cell is set by the kick of the cells switched on after it, through
   that resistance, and at 150 Ω it uses 1.86 mV of the 2 mV row at fast_cold.
 - **Clear before each pass.** Every cell is cleared before a pass (SBUS_EN, RST and every R

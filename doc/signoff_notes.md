@@ -66,11 +66,19 @@ it, so core-minutes below are counted at the plan's 11 µs.
 | sca_read | read | 5 corners | 2 levels of 64.7 ns at 50 ps (clear, write pass, hold, 16 reads of 3 ns), 540 devices | 8,587 + 9,621 | 49.2 M | 9.0 | 1.8 min | 5.4 min |
 | sca_read | read_mismatch | 10 samples at typ, slow_cold and fast_hot | as read, AOUT kept alone, trtol=20 | 15,592 | 253.4 M | 46.5 | 6.2 min | 23.2 min |
 | tests | `make test` | 4 simulations | read, chain and one pedestal level at typ, the overshoot study at fast_cold | 18,208 + 7,493 + 2,479 + 3,774 | 17.3 M | 3.2 | 3.2 min | 3.2 min |
+| sca_input | sin_ron | 5 corners | 80 ns at 1 ns at most, three switches, 276 devices | 643 (144 points) | 0.9 M | 0.2 | 0.1 min | 0.2 min |
+| sca_input | input_ac | 5 corners | 40 ns at 1 ns at most, then three AC sweeps, 632 devices | 526 + 1,295 | 5.8 M | 1.1 | 0.3 min | 0.8 min |
+| sca_input | armed | 5 corners | 100 µs at 100 ns at most with 50 REFRESH changeovers, two switches and two cells, 188 devices | 11,609 (2,990 points) | 10.9 M | 2.0 (9.0 measured) | 1.8 min | 5.4 min |
+| sca_input | fast_input | 5 corners at VH 0.95, 1.0 and 1.05 V | op and AC at 1 MHz, then 14 ns at 10 ps with every node kept, 632 devices | 293 + 293 + 4,604 | 49.2 M | 9.0 | 1.2 min | 4.6 min |
 | sca16 | every row | none yet | the channel is not built | | | | | |
-| total | | | | | 559 M | 102 | | |
+| total | | | | | 626 M | 114 (121 measured) | | |
 
 Wall times are those of the line alone: the runs in waves of 8 or 2, each run at 11 µs per
-device and iteration. No testbench in CI waits between read edges for longer than its 3 ns
+device and iteration. The armed testbench is the exception: a run took 108 s where its
+device-iterations give 24 s, because the two extracted switches bring about 1,200 resistors
+whose matrix solves, not the devices, take most of its time; its wall times are the measured
+ones. The sca_input lines were measured on the runs of `signoff run signoff/sca_input.toml`
+(sin_ron and input_ac after their largest step went to 1 ns). No testbench in CI waits between read edges for longer than its 3 ns
 cycle yet; the pattern testbench's waits of t_read are projected below at 10 ns at most.
 Each level of the read testbench spends about 920 of its iterations (11 %) on the operating
 point, where ngspice falls back to gmin stepping; the chain and pedestal passes spend most
@@ -478,9 +486,10 @@ the limit, and saved 11 % of the iterations.
 
 A new draw of the samples, `signoff sim signoff/sca_read.toml read_mismatch --corner
 slow_cold --samples 10 --seed 20261221`, gave offset sigma 1.56 to 3.17 mV, over the 3 mV
-limit in one sample (612210004), and gain sigma 0.83 to 1.76 %, over 0.3 % in all ten. The
-cause is the write settling of design review row 38; the draw stands in `signoff/pending` as
-`icetap:mismatch:read_seed_20261221`.
+limit in one sample (612210004), and gain sigma 0.83 to 1.76 %, over 0.3 % in all ten, with
+the deck's default trtol. The same draw at trtol=20 gave 1.57 to 3.14 mV (sample 612210004
+again over the limit) and 0.83 to 1.75 %. The cause is the write settling of design review
+row 38; the draw stands in `signoff/pending` as `icetap:mismatch:read_seed_20261221`.
 
 ### VH plus and minus 5 %
 
