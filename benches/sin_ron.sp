@@ -28,7 +28,9 @@ i3 inb3 0 pwl(0 0 10n 0 11n {imeas})
 
 .control
 set started = `date +%s`
-tran 0.1n 80n 0 1n
+* At a 1 ns largest step half B's boost came out up to 1.6 ohm off at slow_hot; 0.1 ns stays
+* within 0.04 ohm of a 20 ps step.
+tran 20p 80n 0 0.1n
 let drop1 = v(in1) - v(inb1)
 let drop2 = v(in2) - v(inb2)
 let drop3 = v(in3) - v(inb3)

@@ -454,9 +454,11 @@ Findings
        to 1.41 V from gate to source for 115 to 135 ps; a REFRESH edge kicks passb a few mV
        over VDD.
      - medium
-     - mbl now holds b from a VDD-level gate until six gates after en rises, and the stack
-       lets go of g at once; the study then gives 1.338 to 1.340 V held on xxn1 at the fast
-       corners (from 1.35 to 1.41 V). Open for the rest.
+     - Every gate on x, b and the stack swings from 0 to VH: xxn1 and xxp take en at VH
+       (enh), mbl and the stack's lowest device the delayed edge at VH (lateh), and the stack
+       lets go of g at once. The study then holds at most 1.3221 V on gate oxide and 1.3218 V
+       across a channel at the fast corners, on the REFRESH latch's nodes, which REFRESH's
+       100 ps edge kicks about 2 mV past VDD. Open for that rest.
      - ``study/sin.sp`` (``signoff sim signoff/voltage_plan.toml sin --schematic``); pending
        rows of ``signoff/sca_input.toml``'s stress rows.
    * - 47
@@ -465,7 +467,7 @@ Findings
        held 1.343 V at fast_cold and 1.350 V at fast_hot.
      - medium
      - The stack's two lower gates come from inverters supplied from VH (enbh, lateh), so
-       they swing from 0 to 1.0 V.
+       they swing from 0 to 1.0 V (and xxn1, xxp and mbl with them, row 46).
      - Rows ``stress_oxide`` and ``stress_channel`` of ``signoff/sca_input.toml``
        (``benches/fast_input.sp``).
    * - 48

@@ -15,9 +15,9 @@ xcb t b cap_cmim w={scb} l={scb}
 xch t g vh t sg13_lv_pmos w=1u l=0.5u
 xtg g x t t sg13_lv_pmos w=4u l=0.13u
 xbi b g in vss sg13_lv_nmos w=4u l=0.13u
-xbl b late vss vss sg13_lv_nmos w=8u l=0.13u
-xxp x en vh vdd sg13_lv_pmos w=0.5u l=0.13u
-xxn1 x en b vss sg13_lv_nmos w=0.5u l=0.13u
+xbl b lateh vss vss sg13_lv_nmos w=8u l=0.13u
+xxp x enh vh vdd sg13_lv_pmos w=0.5u l=0.13u
+xxn1 x enh b vss sg13_lv_nmos w=0.5u l=0.13u
 xxn2 x g b vss sg13_lv_nmos w=1u l=0.13u
 xpc g vh gm vss sg13_lv_nmos w=4u l=0.13u
 xpd1 gm enbh gm2 vss sg13_lv_nmos w=4u l=0.13u
@@ -28,13 +28,15 @@ xd2 d1 d2 vdd vss sin_inv
 xd3 d2 d3 vdd vss sin_inv
 xd4 d3 d4 vdd vss sin_inv
 xd5 d4 d5 vdd vss sin_inv
-xd6 d5 late vdd vss sin_late
 
-* STACK GATES AT VH
+* GATES AT VH
 * A fast input kicks the gate of the half that is off under ground, and the stack's middle
-* nodes with it; gates at VH rather than VDD keep 1.32 V from gate to drain at the fast corners.
-xd7 d5 lateh vh vdd vss sin_low
+* nodes with it, and each turn-on drags x and b a few tens of mV under ground. Every gate on
+* these nodes swings from 0 to VH (lateh, enbh, enh), so that none holds 1.32 V to its drain
+* or source at the fast corners, where VDD itself is 1.32 V.
+xd7 d5 lateh vh vdd vss sin_late
 xeh en enbh vh vdd vss sin_low
+xen enbh enh vh vdd vss sin_low
 .ends sin_half
 
 * INVERTERS AND TRANSMISSION GATE
@@ -45,12 +47,12 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends sin_inv
 .subckt sin_drive a y vdd vss
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u
 .ends sin_drive
-.subckt sin_late a y vdd vss
+.subckt sin_late a y low well vss
 xn y a vss vss sg13_lv_nmos w=3u l=0.13u
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp y a low well sg13_lv_pmos w=2u l=0.13u
 .ends sin_late
 .subckt sin_low a y low well vss
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u
@@ -72,7 +74,7 @@ xp y off a vdd sg13_lv_pmos w=1u l=0.13u
 xpassb pass passb vdd vss sin_drive
 xin refresh q passb pass vdd vss sin_tg
 xqb q qb vdd vss sin_inv
-xqq qb qq vdd vss sin_inv
+xqq qb qq vdd vss sin_drive
 xkeep qq q pass passb vdd vss sin_tg
 xsinb sin_en sinb vdd vss sin_inv
 xga qb ra sin_en sinb vdd vss sin_tg

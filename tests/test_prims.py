@@ -306,16 +306,21 @@ def test_sin_switch_ports_and_devices():
     assert devices["cb"].params == {"w": pytest.approx(25.6e-6), "l": pytest.approx(25.6e-6)}
 
 
-# The stack's gates swing to VH, from inverters whose PMOS sit in the VDD well.
+# Every gate on the stack, x and b swings to VH, from inverters whose PMOS sit in the VDD well.
 @pytest.mark.parametrize("name, nets, width", [
     ("pd1", ["gm", "enbh", "gm2", "vss"], 4e-6),
     ("pd2", ["gm2", "lateh", "vss", "vss"], 4e-6),
+    ("bl", ["b", "lateh", "vss", "vss"], 8e-6),
+    ("xn1", ["x", "enh", "b", "vss"], 0.5e-6),
+    ("xp", ["x", "enh", "vh", "vdd"], 0.5e-6),
     ("eh_n", ["enbh", "en", "vss", "vss"], 1e-6),
     ("eh_p", ["enbh", "en", "vh", "vdd"], 2e-6),
-    ("d7_n", ["lateh", "d5", "vss", "vss"], 1e-6),
+    ("en_n", ["enh", "enbh", "vss", "vss"], 1e-6),
+    ("en_p", ["enh", "enbh", "vh", "vdd"], 2e-6),
+    ("d7_n", ["lateh", "d5", "vss", "vss"], 3e-6),
     ("d7_p", ["lateh", "d5", "vh", "vdd"], 2e-6),
 ])
-def test_sin_switch_stack_gates(name, nets, width):
+def test_sin_switch_gates_at_vh(name, nets, width):
     from icetap.prims.sin import sin_switch
 
     half = sin_switch(Library()).circuit.instances[0].circuit
@@ -325,11 +330,28 @@ def test_sin_switch_stack_gates(name, nets, width):
     assert device.params["l"] == pytest.approx(0.13e-6)
 
 
-def test_sin_switch_late_drives_only_the_plate_pulldown():
+def test_sin_switch_gate_loads():
     from icetap.prims.sin import sin_switch
 
     half = sin_switch(Library()).circuit.instances[0].circuit
-    assert [device.name for device in half.devices if device.nets[1] == "late"] == ["bl"]
+    gates = {}
+    for device in half.devices:
+        if device.model != "cap_cmim":
+            gates.setdefault(device.nets[1], []).append(device.name)
+    assert sorted(gates["en"]) == ["eh_n", "eh_p"]
+    assert sorted(gates["enh"]) == ["xn1", "xp"]
+    assert sorted(gates["lateh"]) == ["bl", "pd2"]
+    assert "late" not in half.nets()
+
+
+@pytest.mark.parametrize("name", ["passb", "qq", "ena", "enb"])
+def test_sin_switch_drivers(name):
+    from icetap.prims.sin import sin_switch
+
+    devices = {device.name: device for device in sin_switch(Library()).circuit.devices}
+    assert devices[f"{name}_n"].params["w"] == pytest.approx(2e-6)
+    assert devices[f"{name}_p"].params["w"] == pytest.approx(8e-6)
+    assert devices[f"{name}_n"].nets[0] == devices[f"{name}_p"].nets[0] == name
 
 
 def test_sin_switch_files_and_height(tmp_path):

@@ -18,9 +18,9 @@ SWITCH_W = 6000               # per finger
 SWITCH_FINGERS = 7
 BOOST_SIDE = 25600            # about 1 pF
 INVERTER = (500, 1000)        # NMOS and PMOS widths
-DRIVER = (1000, 8000)
-LATE = (3000, 2000)           # last stage of the delay to late
-LOW = (1000, 2000)            # stack gate inverters on VH
+DRIVER = (2000, 8000)
+LATE = (3000, 2000)           # last stage of the delay, on VH
+LOW = (1000, 2000)            # enable inverters on VH
 GATE = (500, 1000)            # transmission gate
 STRAP = 250                   # Metal1 to Metal3 over each source and drain of the switch
 ARRAY_SPACE = 290             # Via4 space in an array of over three rows and columns (V4.b1)
@@ -41,7 +41,7 @@ RISERS = {"in": 1200, "vss": 10200, "vdd": 11400, "enb": 12600, "en": 13800, "vh
 LOGIC_X = {"PASS": 600, "REFRESH": 1200, "SIN_EN": 1800, "passb": 2400,
            "VSS": RISERS["vss"], "VDD": RISERS["vdd"],
            "enbb": RISERS["enb"], "enab": RISERS["enb"] + JOG,
-           "enb": RISERS["en"], "ena": RISERS["en"] + JOG}
+           "qb": 3000, "qq": 3600, "enb": RISERS["en"], "ena": RISERS["en"] + JOG}
 BODY_PORTS = ["in", "g", "en", "enb", "vh", "vdd", "vss", "t", "b"]
 
 
@@ -127,22 +127,25 @@ def half_row(library):
         row.nmos("g", "vh", "gm", "vss", 4000, name="pc")
         row.nmos("gm", "enbh", "gm2", "vss", 4000, name="pd1")
         row.nmos("gm2", "lateh", "vss", "vss", 4000, name="pd2")
-        row.nmos("x", "en", "b", "vss", 500, name="xn1")
+        row.nmos("x", "enh", "b", "vss", 500, name="xn1")
+        row.nmos("enh", "enbh", "vss", "vss", LOW[0], name="en_n")
         row.nmos("enbh", "en", "vss", "vss", LOW[0], name="eh_n")
-        row.nmos("b", "late", "vss", "vss", 8000, name="bl")
-        stages = [(f"d{k}", f"d{k - 1}" if k > 1 else "enb", f"d{k}", INVERTER) for k in range(1, 6)]
-        stages.append(("d6", "d5", "late", LATE))
-        for stage, a, y, widths in stages:
-            row.nmos(y, a, "vss", "vss", widths[0], name=f"{stage}_n")
-        row.nmos("lateh", "d5", "vss", "vss", LOW[0], name="d7_n")
+        row.nmos("b", "lateh", "vss", "vss", 8000, name="bl")
+
+        # d7 goes ahead of the chain, next to bl, because after d5 the gates need one more lane.
+        row.nmos("lateh", "d5", "vss", "vss", LATE[0], name="d7_n")
+        stages = [(f"d{k}", f"d{k - 1}" if k > 1 else "enb", f"d{k}") for k in range(1, 6)]
+        for stage, a, y in stages:
+            row.nmos(y, a, "vss", "vss", INVERTER[0], name=f"{stage}_n")
 
         # LOGIC PMOS
         # PMOS with their sources on VH share the VDD well, which stays above VH at every corner.
         row.tie("vdd", "ntap")
-        for stage, a, y, widths in stages:
-            row.pmos(y, a, "vdd", "vdd", widths[1], name=f"{stage}_p")
-        row.pmos("lateh", "d5", "vh", "vdd", LOW[1], name="d7_p")
-        row.pmos("x", "en", "vh", "vdd", 500, name="xp")
+        for stage, a, y in stages:
+            row.pmos(y, a, "vdd", "vdd", INVERTER[1], name=f"{stage}_p")
+        row.pmos("lateh", "d5", "vh", "vdd", LATE[1], name="d7_p")
+        row.pmos("x", "enh", "vh", "vdd", 500, name="xp")
+        row.pmos("enh", "enbh", "vh", "vdd", LOW[1], name="en_p")
         row.pmos("enbh", "en", "vh", "vdd", LOW[1], name="eh_p")
         return row.finish()
 
@@ -198,7 +201,7 @@ def half_body(library):
 
 # LOGIC
 def _logic(library):
-    """The refresh latch and the enables of both halves, as a column of two rows, the three
+    """The refresh latch and the enables of both halves, as a column of two rows, the four
     drivers in the upper one."""
     reach = {"PASS": "bottom", "REFRESH": "bottom", "SIN_EN": "bottom", "VDD": "both", "VSS": "both",
              "ena": "top", "enab": "top", "enb": "top", "enbb": "top"}
@@ -206,18 +209,17 @@ def _logic(library):
 
     # LATCH AND SELECT
     # q follows REFRESH while PASS is low and holds while it is high.
-    row = column.row(["PASS", "REFRESH", "SIN_EN", "passb", "enab", "enbb", "VDD", "VSS"])
-    _gates(row, stages=[("qb", "q", "qb", INVERTER), ("qq", "qb", "qq", INVERTER),
-                        ("sinb", "SIN_EN", "sinb", INVERTER), ("enab", "ra", "enab", INVERTER),
-                        ("enbb", "rb", "enbb", INVERTER)],
+    row = column.row(["PASS", "REFRESH", "SIN_EN", "passb", "qb", "qq", "enab", "enbb", "VDD", "VSS"])
+    _gates(row, stages=[("qb", "q", "qb", INVERTER), ("sinb", "SIN_EN", "sinb", INVERTER),
+                        ("enab", "ra", "enab", INVERTER), ("enbb", "rb", "enbb", INVERTER)],
            transfers=[("in", "REFRESH", "q", "passb", "PASS"), ("keep", "qq", "q", "PASS", "passb"),
                       ("ga", "qb", "ra", "SIN_EN", "sinb"), ("gb", "qq", "rb", "SIN_EN", "sinb")],
            pulldowns=[("oa", "ra", "sinb"), ("ob", "rb", "sinb")])
 
     # DRIVERS
-    row = column.row(["PASS", "passb", "ena", "enab", "enb", "enbb", "VDD", "VSS"])
-    _gates(row, stages=[("passb", "PASS", "passb", DRIVER), ("ena", "enab", "ena", DRIVER),
-                        ("enb", "enbb", "enb", DRIVER)])
+    row = column.row(["PASS", "passb", "qb", "qq", "ena", "enab", "enb", "enbb", "VDD", "VSS"])
+    _gates(row, stages=[("passb", "PASS", "passb", DRIVER), ("qq", "qb", "qq", DRIVER),
+                        ("ena", "enab", "ena", DRIVER), ("enb", "enbb", "enb", DRIVER)])
     return column
 
 

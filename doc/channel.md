@@ -207,7 +207,7 @@ than one half-period of REFRESH.
 |---|---|
 | switch, each half | NMOS, 7 fingers of 6 µm by 0.13 µm (42 µm), IN to INB |
 | boost capacitor, each half | MIM, 25.6 x 25.6 µm (about 1 pF), top plate on t, Metal5 plate on b |
-| rest of each half | 26 MOS devices: charge, gate and bottom-plate switches, a cascoded stack that holds the gate at 0, a six-gate delay and two inverters supplied from VH |
+| rest of each half | 26 MOS devices: charge, gate and bottom-plate switches, a cascoded stack that holds the gate at 0, five inverters of delay and three inverters supplied from VH |
 | logic | 26 MOS devices: the REFRESH latch, the SIN_EN gating and the drivers of both halves |
 
 **Size.** Sin is at most 50 Ω over the input range at every corner, because the input
@@ -223,12 +223,14 @@ half turns on, the stack lets go of g, the PMOS mtg joins t to g while mbl still
 0, and six gates later mbl lets go and mbi, gated by g, lifts b to IN. g then sits at IN plus
 the capacitor's voltage. When the half turns off, mbl takes b to 0 first, so that g falls to
 about VH with it, and the stack drains the rest. Every boosted node is charged from VH, never
-from VDD (design review row 21). The stack's two lower gates swing from 0 to VH, not to VDD:
-a fast input kicks the gate of the half that is off under ground, and the stack's nodes with
-it, and a gate at VDD would then hold more than 1.32 V to its drain at the fast corners.
+from VDD (design review row 21). Every gate on x, b and the stack's lower devices swings from
+0 to VH, from inverters supplied from VH: a fast input kicks the gate of the half that is off
+under ground, and the stack's nodes with it, and each turn-on drags x and b a few tens of mV
+under ground, so a gate at VDD would hold more than 1.32 V to its drain or source at the fast
+corners, where VDD is 1.32 V (design review rows 46 and 47).
 
 **Refresh.** The boost capacitor loses its charge through the off stack, the switch's gate
-oxide and the charging PMOS, up to 7.9 mV per 2 µs at fast_hot (schematic study). Two halves
+oxide and the charging PMOS, up to 8.0 mV per 2 µs at fast_hot (schematic study). Two halves
 that take turns make the wait unbounded without a clocked charge pump: REFRESH is a square
 wave from the system, each edge turns one half on and the other off, and each half conducts
 for half a period. The testbenches run REFRESH at 250 kHz, so each half conducts for 2 µs;
@@ -256,21 +258,23 @@ run outside CI):
 
 | corner | Sin, vin_lo / mid / vin_hi | gate drive | bandwidth, 16 cells | bandwidth, 64 cells | drift over t_arm |
 |---|---|---|---|---|---|
-| typ | 29.3 / 33.9 / 39.4 Ω | 0.881 V | 1158 MHz | 1056 MHz | -7.7 mV |
-| slow_cold | 31.5 / 37.5 / 44.7 Ω | 0.897 V | 846 MHz | 795 MHz | -6.8 mV |
+| typ | 29.4 / 33.9 / 39.4 Ω | 0.880 V | 1158 MHz | 1055 MHz | -7.7 mV |
+| slow_cold | 31.6 / 37.5 / 44.8 Ω | 0.896 V | 845 MHz | 794 MHz | -6.8 mV |
 | slow_hot | 33.6 / 38.5 / 44.3 Ω | 0.892 V | 862 MHz | 805 MHz | -7.6 mV |
-| fast_cold | 26.6 / 30.9 / 36.2 Ω | 0.867 V | 1466 MHz | 1299 MHz | -9.4 mV |
-| fast_hot | 29.2 / 32.7 / 36.9 Ω | 0.862 V | 1402 MHz | 1246 MHz | -11.4 mV |
+| fast_cold | 26.6 / 30.9 / 36.2 Ω | 0.867 V | 1466 MHz | 1298 MHz | -9.4 mV |
+| fast_hot | 29.2 / 32.7 / 36.9 Ω | 0.861 V | 1402 MHz | 1247 MHz | -11.4 mV |
 
 The on-resistance is the larger of the two halves with 1 mA drawn from INB; the gate drive
 is half A's at vin_hi. The bandwidth is the worst of vin_lo, mid-range and vin_hi, with the
 write gates of the last three cells at the drawn write driver's high level (1.60, 1.62 and
 1.63 V at the slow, typical and fast corners). The 64-cell row misses 800 MHz at slow_cold by
-0.6 %; the plan's 1.68 V write gate is the lever (design review row 19). Over a wait of 100 µs
-armed with REFRESH at 250 kHz, a cell's sample moved by at most 0.039 mV and INB - IN by at
-most 0.27 mV. The fast input holds every device within the stress rule at typ and the slow
-corners; at the fast corners a few nodes of Sin's logic and of half A's bootstrap are kicked
-past the rails, for a held 1.334 V on gate oxide and 1.332 V across a channel (`signoff/pending`).
+0.7 %; the plan's 1.68 V write gate is the lever (design review row 19). Over a wait of 100 µs
+armed with REFRESH at 250 kHz, a cell's sample moved by at most 0.032 mV and INB - IN by at
+most 0.088 mV. The fast input holds every device within the stress rule at typ and the slow
+corners; at the fast corners the 50 ps input step kicks the input of half A's enable driver
+some 9 mV under ground, for a held 1.329 V on gate oxide and across a channel
+(`signoff/pending`). The cell measures 32.88 x 103.07 µm (3,389 µm²), within the 16-cell row's
+height, with INB on Metal5 along its top edge.
 The drift over t_arm is found from X8's leakage current and capacitance; against a transient
 of 20 µs on the extracted row (`study/arm_drift.sp`, `signoff sim signoff/sca_input.toml
 arm_drift --corner typ,fast_hot`) the estimate was 0.218 and 0.332 mV where the transient

@@ -66,19 +66,23 @@ it, so core-minutes below are counted at the plan's 11 µs.
 | sca_read | read | 5 corners | 2 levels of 64.7 ns at 50 ps (clear, write pass, hold, 16 reads of 3 ns), 540 devices | 8,587 + 9,621 | 49.2 M | 9.0 | 1.8 min | 5.4 min |
 | sca_read | read_mismatch | 10 samples at typ, slow_cold and fast_hot | as read, AOUT kept alone, trtol=20 | 15,592 | 253.4 M | 46.5 | 6.2 min | 23.2 min |
 | tests | `make test` | 4 simulations | read, chain and one pedestal level at typ, the overshoot study at fast_cold | 18,208 + 7,493 + 2,479 + 3,774 | 17.3 M | 3.2 | 3.2 min | 3.2 min |
-| sca_input | sin_ron | 5 corners | 80 ns at 1 ns at most, three switches, 276 devices | 643 (144 points) | 0.9 M | 0.2 | 0.1 min | 0.2 min |
+| sca_input | sin_ron | 5 corners | 80 ns at 0.1 ns at most, three switches, 276 devices | 2,015 (833 points) | 2.8 M | 0.5 | 0.1 min | 0.6 min |
 | sca_input | input_ac | 5 corners | 40 ns at 1 ns at most, then three AC sweeps, 632 devices | 526 + 1,295 | 5.8 M | 1.1 | 0.3 min | 0.8 min |
 | sca_input | armed | 5 corners | 100 µs at 100 ns at most with 50 REFRESH changeovers, two switches and two cells, 188 devices | 11,609 (2,990 points) | 10.9 M | 2.0 (9.0 measured) | 1.8 min | 5.4 min |
 | sca_input | fast_input | 5 corners at VH 0.95, 1.0 and 1.05 V | op and AC at 1 MHz, then 14 ns at 10 ps with every node kept, 632 devices | 293 + 293 + 4,604 | 49.2 M | 9.0 | 1.2 min | 4.6 min |
 | sca16 | every row | none yet | the channel is not built | | | | | |
-| total | | | | | 626 M | 114 (121 measured) | | |
+| total | | | | | 628 M | 115 (122 measured) | | |
 
 Wall times are those of the line alone: the runs in waves of 8 or 2, each run at 11 µs per
 device and iteration. The armed testbench is the exception: a run took 108 s where its
 device-iterations give 24 s, because the two extracted switches bring about 1,200 resistors
 whose matrix solves, not the devices, take most of its time; its wall times are the measured
 ones. The sca_input lines were measured on the runs of `signoff run signoff/sca_input.toml`
-(sin_ron and input_ac after their largest step went to 1 ns). No testbench in CI waits between read edges for longer than its 3 ns
+with the Sin drawn before its last change (84 MOS instances in extraction, 92 now), sin_ron
+at its 0.1 ns largest step and input_ac at 1 ns. A 1 ns step in sin_ron moved the
+on-resistance by up to 1.6 Ω (slow_hot, half B's turn-on), while 0.1 ns stays within 0.04 Ω
+of a 20 ps step at every corner; input_ac's transient only boots half A, and its bandwidth
+moved by under 0.05 % between a 50 ps and a 1 ns step. No testbench in CI waits between read edges for longer than its 3 ns
 cycle yet; the pattern testbench's waits of t_read are projected below at 10 ns at most.
 Each level of the read testbench spends about 920 of its iterations (11 %) on the operating
 point, where ngspice falls back to gmin stepping; the chain and pedestal passes spend most
@@ -516,3 +520,47 @@ slow_cold the reads are far from settled. The chain's stress figures do not move
 VH); its lowest write-line high level is 1.559 V (slow_cold) at VH 0.95 V and its highest
 1.693 V (fast_hot) at VH 1.05 V, under the 1.70 V row. `icetap:review:vh_tolerance` stays
 in `signoff/pending`.
+
+## Input switch, signoff/sca_input.toml
+
+Sin is signed off ahead of the channel on its extracted test cell (R and C, 80 MOS devices and
+two MIM in the schematic, 32.88 x 103.07 µm), driving the extracted 16-cell row (C only) or one
+extracted memory cell. The figures below are those of `signoff run signoff/sca_input.toml -j 6`
+on cores 2 to 7 of this machine, 8 min 47 s wall while two CI jobs ran on the machine; it ended
+SIGNOFF OPEN, the two held stress rows open in `signoff/pending`.
+
+| corner | on-resistance, vin_lo / mid / vin_hi | gate drive at vin_hi | bandwidth | armed shift | armed drift |
+|---|---|---|---|---|---|
+| typ | 29.4 / 33.9 / 39.4 Ω | 0.880 V | 1158 MHz | 0.011 mV | 0.062 mV |
+| slow_cold | 31.6 / 37.5 / 44.8 Ω | 0.896 V | 845 MHz | 0.032 mV | 0.088 mV |
+| slow_hot | 33.6 / 38.5 / 44.3 Ω | 0.892 V | 862 MHz | 0.022 mV | 0.015 mV |
+| fast_cold | 26.6 / 30.9 / 36.2 Ω | 0.867 V | 1466 MHz | 0.003 mV | 0.051 mV |
+| fast_hot | 29.2 / 32.7 / 36.9 Ω | 0.861 V | 1402 MHz | 0.002 mV | 0.018 mV |
+
+The bandwidth into the 64-cell row, `signoff sim signoff/sca_input.toml input_ac -D cells=64`
+(4 min 3 s wall, 79 to 194 s a run), was 1055, 794, 805, 1298 and 1247 MHz at typ,
+slow_cold, slow_hot, fast_cold and fast_hot. Half A's boost capacitor held 0.843 to 0.880 V at
+the end of its last 2 µs of conduction in the armed wait, against 0.856 to 0.894 V at the end
+of its first. A run of the armed testbench took 241 to 318 s, and one of the fast-input
+testbench 60 to 85 s, with the machine so loaded; the budget lines above were measured before.
+
+Held stress with the fast input, worst over VH 0.95, 1.0 and 1.05 V (peaks in brackets):
+
+| corner | oxide | channel | junction |
+|---|---|---|---|
+| typ | 1.257 V (1.293) | 1.216 V (1.291) | 1.825 V |
+| slow_cold | 1.253 V (1.388) | 1.148 V (1.213) | 1.839 V |
+| slow_hot | 1.255 V (1.350) | 1.136 V (1.201) | 1.838 V |
+| fast_cold | 1.328 V (1.403) | 1.328 V (1.400) | 1.810 V |
+| fast_hot | 1.329 V (1.385) | 1.329 V (1.382) | 1.809 V |
+
+The storage nodes started 6.8 to 11.4 mV under their cleared level (the drift over t_arm,
+fast_hot the largest). The schematic study, `signoff sim signoff/voltage_plan.toml sin
+--schematic`, gives 22.8 to 38.2 Ω, 0.868 to 0.923 V of gate drive and a boost loss of 0.71 to
+7.99 mV per 2 µs of conduction (fast_hot the largest); its held stress is at most 1.264 V at
+typ and the slow corners and 1.3221 V (oxide) and 1.3218 V (channel) at the fast corners, on
+the REFRESH latch's nodes.
+
+The hand calculation of `tests/test_sizing.py` (`sizing.on_resistance` of 42 µm at the gate
+drive the bench prints, source at vin_hi) gives 38.1 Ω against the bench's 39.4 Ω at typ; its
+halved and doubled counter-cases fail as they must.
