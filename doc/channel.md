@@ -189,8 +189,8 @@ The figures of the read testbench are in `doc/signoff_notes.md`.
 Sin joins the input IN to the bus INB while SIN_EN is high. It is a bootstrapped NMOS, split
 into two halves A and B that take turns, so that the half that is off can recharge its boost
 capacitor while the other conducts. A channel can therefore wait armed for a trigger as long
-as the system likes, and the half that conducts never has its gate held by charge for longer
-than one half-period of REFRESH.
+as the system likes, and while REFRESH runs, the half that conducts holds its gate by charge
+for no longer than one half-period of REFRESH.
 
 | port | direction | what it is |
 |---|---|---|

@@ -36,6 +36,26 @@ green in 1541 s (25.7 min) by its own count, with the chain run of the budget at
 check and faults took 3 s and 50 s for sca_cell, 258 s and 85 s for sca_chain, 248 s and
 188 s for sca_write, 42 s and 9 s for sca_row16, and 585 s for sca_read.
 
+With the input switch (commit ba69e9b, `signoff/sca_input.toml` in CI), clean clones with
+an empty HOME ran at the same time on this machine, one on cores 0 and 1 and one on cores 2
+to 7, while `signoff run signoff/sca_input.toml` ran twice more on cores 2 to 7 for part of
+the hour:
+
+| check | cores 0 and 1 | cores 2 to 7 |
+|---|---|---|
+| sca_cell spec and fault | 15 s, 31 s | 3 s, 37 s |
+| sca_chain spec and mirror fault | 700 s, 164 s | 227 s, 85 s |
+| sca_write spec and input-plate fault | 553 s, 329 s | 255 s, 175 s |
+| sca_row16 spec and faults | 77 s, 8 s | 41 s, 8 s |
+| sca_read spec | 2162 s | 828 s |
+| sca_input spec | 980 s | 302 s |
+| whole job | 5067 s (84.5 min), green | 2010 s (33.5 min), green |
+
+The clone of commit 02298f8, the switch as drawn last, was green in 2153 s on cores 2 to 7
+with the two-core job beside it; its sca_input spec took 342 s. Two-core CI is over the
+60 minutes that `signoff/sca_input.toml` was to keep and over the 45-minute mark of the budget;
+`icetap:budget:ci_two_cores` keeps both open.
+
 ## Budget
 
 Almost all of a sign-off's time is spent evaluating MOS models, once per device and Newton
