@@ -12,7 +12,6 @@ fast input: a full-scale 800 MHz sine and the fastest step through Sin onto the 
 * Write lines as in benches/read.sp: high 1.60, 1.62 and 1.63 V, rise 0.96 ns (0.75 ns at the
 * fast corners) and fall 400, 250 and 200 ps (10 to 90 %) at the slow, typical and fast corners.
 * Printed: drift_mv (negative: the nodes fall), x_start_v, run_time_s, and the stress figures.
-
 .param whigh={vdd < 1.1 ? 1.60 : vdd > 1.3 ? 1.63 : 1.62}
 .param wrise={(vdd > 1.3 ? 0.75n : 0.96n) / 0.8}
 .param wfall={(vdd < 1.1 ? 400p : vdd > 1.3 ? 200p : 250p) / 0.8}

@@ -3,7 +3,8 @@ input switch Sin: on-resistance of both halves at vin_lo, mid-range and vin_hi
 * 0.2 pF on INB for the bus. SIN_EN rises at 1 ns and REFRESH at 40 ns, so half A conducts
 * until 40 ns and half B after it. Printed: the on-resistance (IN - INB over 1 mA) of each half
 * at each level, ron_ohm the largest, and vgs_v, the least gate drive of half A (TA - IN at
-* 39 ns; TA is the boost capacitor's top plate, joined to the gate while the half conducts).
+* 39 ns; TA is the boost capacitor's top plate, joined to the gate while the half conducts);
+* ron_a_hi_ohm and vgs_hi_v are half A's at vin_hi, for the hand calculation.
 .param imeas=1m
 .options rshunt=1e12 klu
 vdd vdd 0 {vdd}
@@ -52,11 +53,13 @@ let ron_hi_ohm = max(a3, b3) / 1m
 let ron_ohm = max(ron_lo_ohm, max(ron_mid_ohm, ron_hi_ohm))
 let vgs_v = min(g1, min(g2, g3))
 let vgs_hi_v = g3
+let ron_a_hi_ohm = a3 / 1m
 echo "ron_lo_ohm = $&ron_lo_ohm"
 echo "ron_mid_ohm = $&ron_mid_ohm"
 echo "ron_hi_ohm = $&ron_hi_ohm"
 echo "ron_ohm = $&ron_ohm"
 echo "vgs_v = $&vgs_v"
+echo "ron_a_hi_ohm = $&ron_a_hi_ohm"
 echo "vgs_hi_v = $&vgs_hi_v"
 let run_time_s = `date +%s` - $started
 echo "run_time_s = $&run_time_s"

@@ -475,9 +475,10 @@ def test_sizing_levels_are_the_voltage_plan():
 
 
 # INPUT SWITCH
-# Sin's on-resistance at vin_hi, the worst level, on the extracted half A at typ, against
-# the triode resistance of its 42 um with the gate drive that the same run measures.
+# Half A's on-resistance at vin_hi, the worst level, on the extracted switch at typ, against
+# the triode resistance of its 42 um with the gate drive that the same run measures on it.
 SWITCH_WIDTH = 42e-6
+VIN_HI = 0.9  # corner parameter vin_hi, the source-to-bulk voltage
 
 
 @pytest.fixture(scope="module")
@@ -487,17 +488,17 @@ def switch_bench(tmp_path_factory):
     out = tmp_path_factory.mktemp("sin_ron")
     printed = run(["signoff", "sim", "signoff/sca_input.toml", "sin_ron", "--corner", "typ", "--samples", "0",
                    "--out", str(out)], 600, judged=True)
-    return {name: figure(printed, name) for name in ("ron_hi_ohm", "vgs_hi_v")}
+    return {name: figure(printed, name) for name in ("ron_a_hi_ohm", "vgs_hi_v")}
 
 
 def predicted_switch_ohm(bench, scale=1):
-    return scale * sizing.on_resistance(SWITCH_WIDTH, bench["vgs_hi_v"], 0.9)
+    return scale * sizing.on_resistance(SWITCH_WIDTH, bench["vgs_hi_v"], VIN_HI)
 
 
 def test_switch_resistance_matches_bench(switch_bench):
-    assert within_factor(predicted_switch_ohm(switch_bench), switch_bench["ron_hi_ohm"])
+    assert within_factor(predicted_switch_ohm(switch_bench), switch_bench["ron_a_hi_ohm"])
 
 
 @pytest.mark.parametrize("scale", [2, 0.5])
 def test_scaled_switch_resistance_is_caught(switch_bench, scale):
-    assert not within_factor(predicted_switch_ohm(switch_bench, scale), switch_bench["ron_hi_ohm"])
+    assert not within_factor(predicted_switch_ohm(switch_bench, scale), switch_bench["ron_a_hi_ohm"])

@@ -582,5 +582,5 @@ typ and the slow corners and 1.3221 V (oxide) and 1.3218 V (channel) at the fast
 the REFRESH latch's nodes.
 
 The hand calculation of `tests/test_sizing.py` (`sizing.on_resistance` of 42 µm at the gate
-drive the bench prints, source at vin_hi) gives 38.1 Ω against the bench's 39.4 Ω at typ; its
-halved and doubled counter-cases fail as they must.
+drive the bench prints for half A, source at vin_hi) gives 38.1 Ω against half A's 36.6 Ω
+in the same run at typ; its halved and doubled counter-cases fail as they must.
