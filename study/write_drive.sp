@@ -1,6 +1,7 @@
-Lean write drive: write-line level, edges, window and device stress of two candidates
-* Two chains of four stages, one of each candidate, are fed by the same 1.5 ns pulse through
-* two starved inverters at istarve_max, the drawn mirror's ratio of 14. Stages 1 and 2 are
+Lean write drive: write-line level, edges and device stress of the chosen stage
+* A chain of four stages of candidate P is fed by a 1.5 ns pulse with 200 ps edges through two starved inverters
+* at istarve_max, the drawn mirror's ratio of 14. Candidate N ran beside it in the deck's first
+* version. Stages 1 and 2 are
 * measured. The window is set by the chain's head and is not judged here. Each write line carries 60 um of wiring and a memory cell whose storage node
 * starts at VR + vin_lo - VB less 36 mV, the drift over t_arm. Every node is kept at a 2 ps
 * step for the device stress check (post script). The high level of a line is its level
@@ -16,35 +17,26 @@ vvc vc 0 {vc}
 vvh vh 0 {vh}
 vinb inb 0 {vin_lo}
 ist vdd istarve {istarve_max}
-vin pulse 0 pwl(0 0 1n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0)
+vin pulse 0 pwl(0 0 1n 0 1.2n {vdd} 2.5n {vdd} 2.7n 0)
 xbias istarve vbp vdd 0 bias
 xf1 pulse pulseb istarve vbp vdd 0 starved
 xf2 pulseb din istarve vbp vdd 0 starved
 
-xn0 din dn1 wn0 tn0 istarve vbp vc vh vdd 0 stage_n
-xn1 dn1 dn2 wn1 tn1 istarve vbp vc vh vdd 0 stage_n
-xn2 dn2 dn3 wn2 tn2 istarve vbp vc vh vdd 0 stage_n
-xn3 dn3 dn4 wn3 tn3 istarve vbp vc vh vdd 0 stage_n
 xp0 din dp1 wp0 tp0 istarve vbp vc vh vdd 0 stage_p
 xp1 dp1 dp2 wp1 tp1 istarve vbp vc vh vdd 0 stage_p
 xp2 dp2 dp3 wp2 tp2 istarve vbp vc vh vdd 0 stage_p
 xp3 dp3 dp4 wp3 tp3 istarve vbp vc vh vdd 0 stage_p
-xln0 wn0 inb xn0c vc 0 wload
-xln1 wn1 inb xn1c vc 0 wload
-xln2 wn2 inb xn2c vc 0 wload
-xln3 wn3 inb xn3c vc 0 wload
 xlp0 wp0 inb xp0c vc 0 wload
 xlp1 wp1 inb xp1c vc 0 wload
 xlp2 wp2 inb xp2c vc 0 wload
 xlp3 wp3 inb xp3c vc 0 wload
-.ic v(xn0c)={x0} v(xn1c)={x0} v(xn2c)={x0} v(xn3c)={x0}
 .ic v(xp0c)={x0} v(xp1c)={x0} v(xp2c)={x0} v(xp3c)={x0}
 
 .control
 set started = `date +%s`
 tran 2p 12n
 write stress.raw
-foreach c n p
+foreach c p
   let highs = vector(2)
   let peaks = vector(2)
   let rises = vector(2)
