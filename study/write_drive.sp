@@ -1,5 +1,5 @@
 Lean write drive: write-line level, edges and device stress of the chosen stage
-* A chain of four stages of candidate P is fed by a 1.5 ns pulse with 200 ps edges through two starved inverters
+* A chain of four stages of candidate Q is fed by a 1.5 ns pulse with 200 ps edges through two starved inverters
 * at istarve_max, the drawn mirror's ratio of 14. Candidate N ran beside it in the deck's first
 * version. Stages 1 and 2 are
 * measured. The window is set by the chain's head and is not judged here. Each write line carries 60 um of wiring and a memory cell whose storage node
@@ -22,21 +22,21 @@ xbias istarve vbp vdd 0 bias
 xf1 pulse pulseb istarve vbp vdd 0 starved
 xf2 pulseb din istarve vbp vdd 0 starved
 
-xp0 din dp1 wp0 tp0 istarve vbp vc vh vdd 0 stage_p
-xp1 dp1 dp2 wp1 tp1 istarve vbp vc vh vdd 0 stage_p
-xp2 dp2 dp3 wp2 tp2 istarve vbp vc vh vdd 0 stage_p
-xp3 dp3 dp4 wp3 tp3 istarve vbp vc vh vdd 0 stage_p
-xlp0 wp0 inb xp0c vc 0 wload
-xlp1 wp1 inb xp1c vc 0 wload
-xlp2 wp2 inb xp2c vc 0 wload
-xlp3 wp3 inb xp3c vc 0 wload
-.ic v(xp0c)={x0} v(xp1c)={x0} v(xp2c)={x0} v(xp3c)={x0}
+xq0 din dq1 wq0 tq0 istarve vbp vc vh vdd 0 stage_q
+xq1 dq1 dq2 wq1 tq1 istarve vbp vc vh vdd 0 stage_q
+xq2 dq2 dq3 wq2 tq2 istarve vbp vc vh vdd 0 stage_q
+xq3 dq3 dq4 wq3 tq3 istarve vbp vc vh vdd 0 stage_q
+xlq0 wq0 inb xq0c vc 0 wload
+xlq1 wq1 inb xq1c vc 0 wload
+xlq2 wq2 inb xq2c vc 0 wload
+xlq3 wq3 inb xq3c vc 0 wload
+.ic v(xq0c)={x0} v(xq1c)={x0} v(xq2c)={x0} v(xq3c)={x0}
 
 .control
 set started = `date +%s`
 tran 2p 12n
 write stress.raw
-foreach c p
+foreach c q
   let highs = vector(2)
   let peaks = vector(2)
   let rises = vector(2)

@@ -61,6 +61,30 @@ xmgu vdd mdb g vss sg13_lv_nmos w=0.5u l=0.13u
 xcb t b t t sg13_lv_pmos w={wcb} l={lcb} ng={ncb}
 .ends stage_p
 
+* CANDIDATE Q: P WITH A DUMMY GATE ON DOUT THAT MATCHES THE LOAD OF S ON A (25 MOS)
+.subckt stage_q din dout w tap vbn vbp vc vh vdd vss wcb=240u ncb=24 lcb=1u wbp=60u nbp=20 wbn=30u nbn=10 wmt=2u wi=8u ni=4 ws=2u wdum=6u
+xs1 din a vbn vbp vdd vss starved
+xs2 a dout vbn vbp vdd vss starved
+xsn tap a vss vss sg13_lv_nmos w={ws} l=0.13u
+xsp tap a vdd vdd sg13_lv_pmos w={2*ws} l=0.13u
+xbnn bn tap vss vss sg13_lv_nmos w={wi} l=0.13u ng={ni}
+xbnp bn tap vdd vdd sg13_lv_pmos w={2*wi} l=0.13u ng={ni}
+xbn b bn vss vss sg13_lv_nmos w={wbn} l=0.13u ng={nbn}
+xbp b bn vh vdd sg13_lv_pmos w={wbp} l=0.13u ng={nbp}
+xdbn mdb b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdbp mdb b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmc w vdd m1 vss sg13_lv_nmos w=2u l=0.13u
+xmd1 m1 bn m2 vss sg13_lv_nmos w=2u l=0.13u
+xmd2 m2 mdb vss vss sg13_lv_nmos w=2u l=0.13u
+xmt w g t t sg13_lv_pmos w={wmt} l=0.13u
+xmch t w vc t sg13_lv_pmos w=0.5u l=0.13u
+xmgn g tap b vss sg13_lv_nmos w=1u l=0.13u
+xmgu vdd mdb g vss sg13_lv_nmos w=0.5u l=0.13u
+xcb t b t t sg13_lv_pmos w={wcb} l={lcb} ng={ncb}
+xdum vss dout vss vss sg13_lv_nmos w={wdum} l=0.13u
+.ends stage_q
+
+
 * MEMORY CELL WITH ITS WRITE LINE
 * The write switch as drawn in sca.cell (1.5 um), and 60 um of Metal2 from the stage to the
 * cell as two 25 ohm, 5 fF sections.
