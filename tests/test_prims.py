@@ -363,3 +363,20 @@ def test_sin_switch_files_and_height(tmp_path):
     files = gds.write_cells(library.layout, tmp_path)
     assert all(path.stat().st_size < CELL_FILE_LIMIT for path in files)
     assert switch.bbox().height() <= row(Library()).bbox().height()
+
+
+# WRITE-CHAIN STAGE
+def test_chain_stage_fits_the_cell_pitch():
+    from icetap.netlist import mos_count
+    from icetap.prims.chain_stage import PORTS, chain_stage
+
+    library = Library()
+    stage = chain_stage(library)
+    assert mos_count(stage.circuit) == 24
+    assert stage.bbox().width() <= 9040
+    assert {port.name for port in stage.ports} == set(PORTS)
+    box = stage.bbox()
+    din, dout = stage.port("DIN").box, stage.port("DOUT").box
+    assert (din.left, dout.right) == (box.left, box.right)
+    assert (din.bottom, din.top) == (dout.bottom, dout.top)
+    assert stage.port("W").box.top == box.top

@@ -34,6 +34,14 @@ class Column:
         self.rows.append(row)
         return row
 
+    def cell(self, prim):
+        """A drawn cell on top of the rows. Its ports are Metal3 pads on the riser x of their nets."""
+        unknown = [port.name for port in prim.ports if port.name not in self.x]
+        if unknown:
+            raise ValueError(f"{self.name}: no riser x for {unknown}")
+        self.rows.append(_Drawn(prim))
+        return prim
+
     def finish(self, canvas=None):
         """Draw the rows and risers. Returns the canvas and each net's riser box."""
         canvas = canvas or Canvas(self.library, self.name)
@@ -79,3 +87,14 @@ class Column:
             raise ValueError(f"{self.name}: ports {missing} reach no row")
         self.circuit = circuit
         return canvas, risers, db.Box(canvas.cell.bbox().left, 0, canvas.cell.bbox().right, top)
+
+
+class _Drawn:
+    """A cell that takes a row's place in a column as it is."""
+
+    def __init__(self, prim):
+        self.prim = prim
+        self.circuit = prim.circuit
+
+    def finish(self):
+        return self.prim

@@ -7,6 +7,7 @@ from icetap.prims.cmim import cmim_row, cmim_unit
 from icetap.prims.mos import nmos, pmos
 from icetap.prims.tie import TIE, guard_ring, ntap, ptap
 from icetap.prims.boost import read_driver, write_driver
+from icetap.prims.chain_stage import chain_stage
 from icetap.prims.mirror import mirror
 from icetap.prims.sin import sin_switch
 from icetap.prims.starved import starved_inv
@@ -117,4 +118,10 @@ def input_switch(library):
     return _wrapped(library, "test_sin_switch", sin_switch(library), metals=("Metal4", "Metal5", "TopMetal1"))
 
 
-TEST_CELLS += [starved, bias_mirror, driver, transmission_gate, read_line_driver, input_switch]
+def write_chain_stage(library):
+    # DIN and DOUT leave on Metal5 stubs at the side edges, the rest on Metal4 risers.
+    return _wrapped(library, "test_chain_stage", chain_stage(library), metals=("Metal4", "Metal5"))
+
+
+TEST_CELLS += [starved, bias_mirror, driver, transmission_gate, read_line_driver, input_switch,
+               write_chain_stage]
