@@ -3,8 +3,10 @@ write chain device stress and write-line edges at a 5 ps step
 * memory cells, cells 0 to 3 from VC - (vin_hi - vin_lo), the lowest node a write line can
 * meet, and cells 4 to 7 from the cleared level VR + vin_lo - VB. Every node is kept at a 5 ps
 * step for the device stress check (post script), and the write lines' high level, rise, fall
-* and window are taken from the same run. A 50 ps step cuts the brief peak of each line just
-* before it falls, and its high level came out 22 mV low at typ.
+* and window are taken from the same run. A line's high level is its level midway between its
+* half-swing crossings; the brief bump of its boost capacitor's bottom plate as the fall begins
+* is printed apart as its peak. The window is the longest time a line spends above half its
+* high level over the mean interval between the half-swing falls of lines 0 and 7.
 
 .param x_low={vc - (vin_hi - vin_lo)}
 .param x_clear={vr + vin_lo - vb}
@@ -37,10 +39,17 @@ set started = `date +%s`
 tran 5p 16n
 write stress.raw
 let highs = vector(8)
+let tops = vector(8)
 let tfall = vector(8)
 let trise = vector(8)
+let above = vector(8)
+let falls = vector(8)
 foreach k 0 1 2 3 4 5 6 7
-  let high = vecmax(v(w$k))
+  let top = vecmax(v(w$k))
+  meas tran up when v(w$k)=0.5*top rise=1
+  meas tran down when v(w$k)=0.5*top fall=1
+  let middle = (up + down) / 2
+  meas tran high find v(w$k) at=middle
   let upper = 0.9 * high
   let lower = 0.1 * high
   meas tran fall_top when v(w$k)=upper fall=1
@@ -48,21 +57,25 @@ foreach k 0 1 2 3 4 5 6 7
   meas tran rise_bottom when v(w$k)=lower rise=1
   meas tran rise_top when v(w$k)=upper rise=1
   let highs[$k] = high
+  let tops[$k] = top
   let tfall[$k] = fall_bottom - fall_top
   let trise[$k] = rise_top - rise_bottom
+  let above[$k] = down - up
+  let falls[$k] = down
 end
-meas tran rise_w3 when v(w3)=vecmax(v(w3))/2 rise=1
-meas tran fall_w3 when v(w3)=vecmax(v(w3))/2 fall=1
-let window_ns = (fall_w3 - rise_w3) * 1e9
+let interval = (falls[7] - falls[0]) / 7
+let window = vecmax(above) / interval
 let w_high_v = vecmin(highs)
 let w_high_max_v = vecmax(highs)
+let w_peak_v = vecmax(tops)
 let w_fall_ps = vecmax(tfall) * 1e12
 let w_rise_ps = vecmax(trise) * 1e12
 echo "w_high_v = $&w_high_v"
 echo "w_high_max_v = $&w_high_max_v"
+echo "w_peak_v = $&w_peak_v"
 echo "w_fall_ps = $&w_fall_ps"
 echo "w_rise_ps = $&w_rise_ps"
-echo "window_ns = $&window_ns"
+echo "window = $&window"
 set ended = `date +%s`
 let run_time_s = $ended - $started
 echo "run_time_s = $&run_time_s"

@@ -372,7 +372,7 @@ def test_chain_stage_fits_the_cell_pitch():
 
     library = Library()
     stage = chain_stage(library)
-    assert mos_count(stage.circuit) == 24
+    assert mos_count(stage.circuit) == 25
     assert stage.bbox().width() <= 9040
     assert {port.name for port in stage.ports} == set(PORTS)
     box = stage.bbox()

@@ -16,8 +16,8 @@ PORTS = ["DIN", "DOUT", "W", "TAP", "ISTARVE", "VBP", "VC", "VH", "VDD", "VSS"]
 
 # SIZES, nm: total width and fingers, at the minimum length but for MCB
 SIZES = {
-    "MSN": (1000, 1),
-    "MSP": (2000, 1),
+    "MSN": (2000, 1),
+    "MSP": (4000, 1),
     "MIN": (8000, 4),
     "MIP": (16000, 4),
     "MBN": (30000, 10),
@@ -32,6 +32,7 @@ SIZES = {
     "MGN": (1000, 1),
     "MGU": (500, 1),
     "MCB": (240000, 24),
+    "MDUM": (6000, 2),
 }
 BOOST_L = 1000                # MCB
 
@@ -53,6 +54,7 @@ NETS = {
     "MGN": ("nmos", "G", "TAP", "B", "VSS"),
     "MGU": ("nmos", "VDD", "MDB", "G", "VSS"),
     "MCB": ("pmos", "T", "B", "T", "T"),
+    "MDUM": ("nmos", "VSS", "DOUT", "VSS", "VSS"),
 }
 
 # RISERS, nm
@@ -133,9 +135,12 @@ def chain_stage(library):
         # BOOST CAPACITOR, MT AND MCH
         column.cell(_boosted_well(library))
 
-        # W PULL-DOWN AND G
-        row = column.row(["W", "VDD", "MDB", "BN", "G", "TAP", "B", "VSS"])
+        # W PULL-DOWN, G AND DOUT'S DUMMY LOAD
+        # MDUM gives DOUT the gate load that MSN and MSP give A, so a pulse's two edges cross
+        # the stage in equal times and its width holds along the chain.
+        row = column.row(["W", "VDD", "MDB", "BN", "G", "TAP", "B", "DOUT", "VSS"])
         row.tie("VSS")
+        _device(row, "MDUM")
         for device in ("MD1", "MD2", "MC", "MGN", "MGU"):
             _device(row, device)
 
