@@ -1,5 +1,5 @@
 Lean write drive: write-line level, edges and device stress of the chosen stage
-* A chain of four stages of candidate Q is fed by a 1.5 ns pulse with 200 ps edges through two starved inverters
+* A chain of four stages of candidate R is fed by a 1.5 ns pulse with 200 ps edges through two starved inverters
 * at istarve_max, the drawn mirror's ratio of 14. Candidate N ran beside it in the deck's first
 * version. Stages 1 and 2 are
 * measured. The window is set by the chain's head and is not judged here. Each write line carries 60 um of wiring and a memory cell whose storage node
@@ -22,10 +22,10 @@ xbias istarve vbp vdd 0 bias
 xf1 pulse pulseb istarve vbp vdd 0 starved
 xf2 pulseb din istarve vbp vdd 0 starved
 
-xq0 din dq1 wq0 tq0 istarve vbp vc vh vdd 0 stage_q
-xq1 dq1 dq2 wq1 tq1 istarve vbp vc vh vdd 0 stage_q
-xq2 dq2 dq3 wq2 tq2 istarve vbp vc vh vdd 0 stage_q
-xq3 dq3 dq4 wq3 tq3 istarve vbp vc vh vdd 0 stage_q
+xq0 din dq1 wq0 tq0 istarve vbp vc vh vdd 0 stage_r
+xq1 dq1 dq2 wq1 tq1 istarve vbp vc vh vdd 0 stage_r
+xq2 dq2 dq3 wq2 tq2 istarve vbp vc vh vdd 0 stage_r
+xq3 dq3 dq4 wq3 tq3 istarve vbp vc vh vdd 0 stage_r
 xlq0 wq0 inb xq0c vc 0 wload
 xlq1 wq1 inb xq1c vc 0 wload
 xlq2 wq2 inb xq2c vc 0 wload

@@ -61,7 +61,8 @@ xmgu vdd mdb g vss sg13_lv_nmos w=0.5u l=0.13u
 xcb t b t t sg13_lv_pmos w={wcb} l={lcb} ng={ncb}
 .ends stage_p
 
-* CANDIDATE Q: P WITH A DUMMY GATE ON DOUT THAT MATCHES THE LOAD OF S ON A (25 MOS)
+* CANDIDATE Q: P WITH A DUMMY GATE ON DOUT THAT MATCHES THE LOAD OF S ON A, AND THE WELL ON T OF ITS
+* DRAWN LAYOUT (25 MOS)
 .subckt stage_q din dout w tap vbn vbp vc vh vdd vss wcb=240u ncb=24 lcb=1u wbp=60u nbp=20 wbn=30u nbn=10 wmt=2u wi=8u ni=4 ws=2u wdum=6u
 xs1 din a vbn vbp vdd vss starved
 xs2 a dout vbn vbp vdd vss starved
@@ -82,7 +83,34 @@ xmgn g tap b vss sg13_lv_nmos w=1u l=0.13u
 xmgu vdd mdb g vss sg13_lv_nmos w=0.5u l=0.13u
 xcb t b t t sg13_lv_pmos w={wcb} l={lcb} ng={ncb}
 xdum vss dout vss vss sg13_lv_nmos w={wdum} l=0.13u
+xwell t vss nwell_junction w=7.6u l=56u
 .ends stage_q
+
+* CANDIDATE R: Q WITH AN NMOS CAPACITOR AS IN N, 360 UM X 1 UM, SO THAT T CARRIES ONLY THE SMALL WELL
+* OF MT AND MCH (25 MOS)
+.subckt stage_r din dout w tap vbn vbp vc vh vdd vss wcb=360u ncb=36 lcb=1u wbp=60u nbp=20 wbn=30u nbn=10 wmt=2u wi=8u ni=4 ws=2u wdum=6u
+xs1 din a vbn vbp vdd vss starved
+xs2 a dout vbn vbp vdd vss starved
+xsn tap a vss vss sg13_lv_nmos w={ws} l=0.13u
+xsp tap a vdd vdd sg13_lv_pmos w={2*ws} l=0.13u
+xbnn bn tap vss vss sg13_lv_nmos w={wi} l=0.13u ng={ni}
+xbnp bn tap vdd vdd sg13_lv_pmos w={2*wi} l=0.13u ng={ni}
+xbn b bn vss vss sg13_lv_nmos w={wbn} l=0.13u ng={nbn}
+xbp b bn vh vdd sg13_lv_pmos w={wbp} l=0.13u ng={nbp}
+xdbn mdb b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdbp mdb b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmc w vdd m1 vss sg13_lv_nmos w=2u l=0.13u
+xmd1 m1 bn m2 vss sg13_lv_nmos w=2u l=0.13u
+xmd2 m2 mdb vss vss sg13_lv_nmos w=2u l=0.13u
+xmt w g t t sg13_lv_pmos w={wmt} l=0.13u
+xmch t w vc t sg13_lv_pmos w=0.5u l=0.13u
+xmgn g tap b vss sg13_lv_nmos w=1u l=0.13u
+xmgu vdd mdb g vss sg13_lv_nmos w=0.5u l=0.13u
+xcb b t b vss sg13_lv_nmos w={wcb} l={lcb} ng={ncb}
+xdum vss dout vss vss sg13_lv_nmos w={wdum} l=0.13u
+xwell t vss nwell_junction w=3u l=8u
+.ends stage_r
+
 
 
 * MEMORY CELL WITH ITS WRITE LINE
@@ -103,3 +131,12 @@ xdn istarve istarve vss vss sg13_lv_nmos w=0.43u l=0.5u
 xleg vbp istarve vss vss sg13_lv_nmos w=0.43u l=0.5u
 xdp vbp vbp vdd vdd sg13_lv_pmos w=0.86u l=0.5u
 .ends bias
+
+* NWELL TO SUBSTRATE JUNCTION
+* The MOS models carry no well, so a well on a boosted node is added as a junction of the
+* kit's area and sidewall capacitance for an NWell over the substrate (its ddnwpsub diode
+* with no spacing to a neighbour well).
+.subckt nwell_junction nwell sub w=3u l=3u
+d1 sub nwell dnwell area={w*l} pj={2*(w+l)}
+.model dnwell d level=1 is=1e-25 cj=70.13e-6 mj=0.3874 vj=0.3357 cjsw=471.3e-12 mjsw=0.2843 vjsw=0.6372
+.ends nwell_junction
