@@ -12,7 +12,8 @@ the design review of the write chain and its bootstrapped driver (plan step 2). 
 are the design review of the read end of the capacitor row (plan step 4), and row 38 was found
 by the read testbench on the extracted row. Rows 39 to 42 are findings 26 to 29 of *Design
 review of the channel plan* (budgets), with the testbench economy that answers them. Rows 43
-to 49 are the design review of the input switch Sin and its refresh (plan step 5a).
+to 49 are the design review of the input switch Sin and its refresh (plan step 5a). Rows 50
+to 56 are the design review of the lean write drive (plan step 5b).
 
 Where a test does not exist yet, the row names the step of the plan's order of work that adds
 it. Figures in rows 1 to 15 are the hand calculations and single-device runs behind the
@@ -485,6 +486,80 @@ Findings
      - low
      - The bandwidth testbench runs the extracted Sin with both halves.
      - Row ``bandwidth`` of ``signoff/sca_input.toml``.
+   * - 50
+     - The schematic of the lean stage has no junction from the NWell on T to the substrate,
+       and neither has the extraction. With the kit's NWell junction for a well of
+       11 µm by 39 µm on T, candidate P's write line falls from 1.683 to 1.686 V to 1.664 to
+       1.667 V. With the drawn well (7.6 µm by 56 µm) in the study it is 1.663 to 1.666 V.
+     - high
+     - The boost capacitor is an NMOS with its gate on T and its diffusions on B (candidate
+       R, 360 µm by 1 µm), so T carries only the small well of MT and MCH. The study keeps
+       that well as a junction stand-in.
+     - ``study/write_drive.sp`` (candidate R with its well), row ``write_high`` on the
+       extracted chain (which holds no well junction).
+   * - 51
+     - The rise slows with the line's wiring. G floats once B passes TAP less a threshold and
+       is pulled up with W through MT's gate-drain capacitance, so MT's drive falls as W
+       rises. With 20 fF of wiring in place of 10 fF, typ gives 1.674 V and a 375 ps rise,
+       and with 40 fF 1.599 V and 592 ps. A 4 µm MT gave no gain.
+     - high
+     - Open. The write line from the stage to its cell is kept short (the stage sits under
+       its cell at the pitch), and G must be held during the rise without a device over the
+       stage's budget.
+     - Rows ``write_rise`` and ``write_high`` on the extracted chain;
+       ``icetap:review:write_line_load`` in ``signoff/pending``.
+   * - 52
+     - With VH, or VC and VH, up before VDD, every W rises by itself (0.90 to 1.36 V), and VH
+       drives 111 mA at typ and 250 mA at fast_hot for two stages into VDD through the
+       source-to-well junction of the bottom-plate pull-up, whose source is on VH and whose
+       well is on VDD. Over 64 stages this can trigger latch-up.
+     - high
+     - Open. The pull-up's well goes on VH (0.43 mA in the review's trial), and the datasheet
+       states VDD first; W still rose to 0.98 V with the well on VH.
+     - ``icetap:review:write_drive_power_up`` in ``signoff/pending``; a start-up testbench
+       with the six ramp orders.
+   * - 53
+     - At istarve_min at the fast corners a starved inverter's output stays above VDD for
+       longer than 100 ps: 1.3406 V held at fast_cold (DOUT into the next stage, gate to
+       source) and 1.3362 V at fast_hot (node A). The chain's stress testbench runs at
+       istarve_max only.
+     - medium
+     - Open. Starving devices next to the output reached 1.3349 and 1.3343 V.
+     - ``icetap:review:starved_overshoot`` in ``signoff/pending``.
+   * - 54
+     - At the fast corners VDD is 1.32 V, the rule's limit. Every idle stage holds MD2's gate
+       at VDD over a drain at ground, 1.32 V plus a few microvolts, so the stress check fails
+       the study bench there by 2 to 3 mV, on the stage's own devices as well as on the
+       fixture's.
+     - medium
+     - The limit stays, and the check reads it as written. The fast-corner stress rows stay
+       in ``signoff/pending`` with their figures, as for the read end and Sin.
+     - Rows ``stress_oxide`` and ``stress_channel`` of ``signoff/sca_chain.toml``.
+   * - 55
+     - A real VH pin. Each rising line draws 0.155 to 0.176 pC from VH (0.10 to 0.11 pC net)
+       in peaks of 1.6 to 3.2 mA. Through 1 nH and 0.5 Ω with 10 pF on chip, VH dips to
+       0.983 V and twelve lines span 1.675 to 1.695 V; with 100 pF, 1.6824 to 1.6840 V at
+       fast_hot.
+     - medium
+     - Open. The channel carries about 100 pF of decoupling on VH, placed with the channel
+       assembly.
+     - ``icetap:review:vh_decoupling`` in ``signoff/pending``.
+   * - 56
+     - A second pass soon after the first. After its window T is 10 to 13 mV low, and the
+       0.5 µm PMOS from VC brings it back slowly. A window 30 ns later gives a line 4.0 to
+       6.6 mV lower, 100 ns later 1.7 mV, 1 µs later none. A 2 µm PMOS lowers the first level
+       instead (1.675 V at slow_cold).
+     - low
+     - A pass is followed by a hold and a read of at least microseconds. ``doc/channel.md``
+       gives 100 ns as the least time between passes, for the ring mode of later work.
+     - Stated in ``doc/channel.md`` (Write chain).
+
+Rows 50 to 56 come from the design review of the lean write drive (plan step 5b). That review
+had the plan, the issue's requirements and the schematic of candidate P (``study/write_drive.spice``
+at the version with candidates P and Q), and ran ngspice on the schematic at the five corners,
+VH 1.05 V and loads and ramps of its own (``study/review/write_drive``, with its commands in
+the folder's README). Its figures are schematic figures; rows 50 and 54 were then run on the
+chosen candidate R in ``study/write_drive.sp``.
 
 Rows 43 to 49 come from the design review of the input switch. That review had the plan, the
 earlier findings and the proposed schematic of Sin (``study/sin.spice`` as of the version

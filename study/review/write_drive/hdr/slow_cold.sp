@@ -1,0 +1,20 @@
+* run at ss, 1.08 V, -40 C, res wcs, cap wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss
+.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
+.option seed=1 
+.temp -40
+.param vdd=1.08
+.param vin_lo=0.3
+.param vin_hi=0.9
+.param rsource=50
+.param istarve_min=2.5e-06
+.param istarve_max=2e-05
+.param t_hold=2e-05
+.param t_read=1e-07
+.param interval_lo=5e-10
+.param interval_hi=1e-09

@@ -39,50 +39,52 @@ testbench at the slow corners (section Read end); with 1 µm the cell measured 9
 ## Write chain
 
 `sca_chain8` is the short chain that the interval rows are signed off on
-(`signoff/sca_chain.toml`). It holds the bias mirror, the head and eight stages, and a WEND
-buffer behind the last stage. Every cell is one row of devices drawn by the project's row
-router (`icetap/prims/row.py`), with Metal2 tracks in a channel above and below the row.
+(`signoff/sca_chain.toml`). It holds the bias mirror, the head, eight stages and a WEND buffer
+behind the last stage. The stages sit side by side at the memory cell's pitch of 9.37 um, so
+each write line leaves its stage at the top edge straight towards its cell, and every line
+has the same length. `sca.chain(stages)` takes the stage count apart from a channel's cell
+count, so that a channel can run its k - 1 dummy stages past the last cell.
 
 | port | function |
 |---|---|
 | WSTART | its rising edge launches one write pulse |
 | WEND | the pulse leaving the last stage |
-| W0 to W7 | write lines, one per stage, high at about VC + VH |
+| W0 to W7 | write lines, one per stage, high at VC + VH less about 15 mV |
 | ISTARVE | starve bias, 2.5 to 20 uA sunk into the block; it is the NMOS mirror's gate line |
 | VC, VH | write reference and boost reference |
 | VDD, VSS | supply and ground |
 
-**Stage.** Two current-starved inverters carry the pulse, so each edge of it sees one rising
-and one falling transition per stage. Both rails are starved: the mirror sinks ISTARVE in an
-NMOS diode whose gate line starves the pull-downs, and a 1:1 leg feeds a PMOS diode whose gate
-line VBP starves the pull-ups. Each starving device carries 14 times ISTARVE, the mirror's
-default ratio (`MIRROR_RATIO` in `icetap/prims/mirror.py`), which the chain passes on. The
-middle node drives the write driver through a small inverter, and the output carries a dummy
-inverter of the same size, so both nodes see the same gate load. The dummy's output,
-buffered, is the stage's TAP.
+**Stage.** `prims.chain_stage` is one column 9.04 um wide with 25 MOS devices, boost
+capacitor included. Two current-starved inverters carry the pulse from DIN through the middle
+node A to DOUT, so each edge of the pulse sees one rising and one falling transition per
+stage. Both rails are starved: the mirror sinks ISTARVE in an NMOS diode whose gate line
+starves the pull-downs, and a 1:1 leg feeds a PMOS diode whose gate line VBP starves the
+pull-ups. A drives the write driver through the inverter whose output is the stage's TAP, and
+a dummy gate on DOUT matches that load, so a pulse keeps its width along the chain.
+
+**Write driver.** The boost capacitor MCB is a PMOS of 240 um by 1 um with its gate on the
+bottom plate B and its diffusions and well on the top plate T, so its channel is inverted at
+rest and after the boost alike and its oxide sees only about VC. While the stage is idle, T
+sits at VC through a 0.5 um PMOS whose gate is W and whose well is T, B is at 0, and W is held
+at 0 by a cascoded NMOS pull-down whose cascode gate is at VDD. When A falls, TAP rises and
+pulls the gate G of the PMOS MT to B, so MT joins T to W; BN = NOT TAP opens the pull-down, and
+B rises from 0 to VH through a 60 um PMOS from VH and lifts T and W together. G follows B
+while TAP is high, so MT's oxide sees only about VC. When A rises, B falls through a 30 um
+NMOS and takes T and W back to about VC through the capacitor, and only then MDB = NOT B closes
+the pull-down (which needs BN high too) and lifts G through an NMOS from VDD. So no single
+device carries the boosted swing. The choice of this drive and its candidates are in
+`doc/write_drive.md`.
 
 **Head.** A rising WSTART makes a pulse seven inverter delays long that sets the run latch.
-The latch output, through two starved inverters that shape its edges like a stage's, is the
-pulse entering stage 0. A long, weak NMOS leaks the latch output to ground, so the latch
-comes up cleared and the chain idle. The TAP of stage 3 clears the latch, so the window is about five
-intervals at either end of the bias range. WSTART may fall again at any time after the edge.
+The latch output, through an inverter and one starved inverter that shapes its edges like a
+stage's, is the pulse entering stage 0. A long, weak NMOS leaks the latch output to ground, so
+the latch comes up cleared and the chain idle. The TAP of stage 1 clears the latch, so each
+write line is high for three intervals or less at either end of the bias range. WSTART may
+fall again at any time after the edge.
 
-**Write driver.** `prims.write_driver` is bootstrapped from a PMOS boost capacitor in its own
-well (six fingers of 4 x 2 um, about 0.8 pF in accumulation). Its gate is the top plate T and
-its well the bottom plate B, so its oxide sees only T - B. An NMOS capacitor over the substrate
-was tried first, and at slow_cold its gate saw 1.65 V against the substrate with too little
-drive to form a channel. While P is low, T sits at VC through a PMOS whose well is T and B is
-at 0. When P rises, an NMOS from VDD lifts
-W towards VDD less a threshold, a PMOS with its well on T joins T to W, and then B is pulled
-to VH, which lifts T and W together to VC + VH less the charge they share with W's load. When
-P falls, B is pulled down at once and takes W down through the capacitor. The pull-down pair on
-W (cascode gate at VDD) conducts only once B is low, and the PMOS between T and W opens two
-inverter delays later. So no single device carries the boosted swing.
-
-Sizes were chosen on the extracted chain, where wiring is about half of each chain node's
-load (18 to 24 fF of wiring against about 20 fF of gates and drains). The schematic runs the
-same chain several times faster, so the mirror ratio must be chosen again whenever the stage
-layout changes.
+Sizes and the mirror ratio are chosen on the extracted chain, where wiring is a large part of
+each chain node's load; the schematic runs the same chain faster, so the mirror ratio must be
+chosen again whenever the stage layout changes.
 
 ## Capacitor row
 
