@@ -62,9 +62,11 @@ starves the pull-downs, and a 1:1 leg feeds a PMOS diode whose gate line VBP sta
 pull-ups. A drives the write driver through the inverter whose output is the stage's TAP, and
 a dummy gate on DOUT matches that load, so a pulse keeps its width along the chain.
 
-**Write driver.** The boost capacitor MCB is a PMOS of 240 um by 1 um with its gate on the
-bottom plate B and its diffusions and well on the top plate T, so its channel is inverted at
-rest and after the boost alike and its oxide sees only about VC. While the stage is idle, T
+**Write driver.** The boost capacitor MCB is an NMOS of 360 um by 1 um with its gate on the
+top plate T and its diffusions on the bottom plate B, so its channel is inverted at rest and
+after the boost alike, its oxide sees only about VC, and T carries no well of its own but the
+small one of MT and MCH. A PMOS capacitor in a well on T gives more charge per area, but its
+well's junction to the substrate costs the line about 20 mV (`doc/write_drive.md`). While the stage is idle, T
 sits at VC through a 0.5 um PMOS whose gate is W and whose well is T, B is at 0, and W is held
 at 0 by a cascoded NMOS pull-down whose cascode gate is at VDD. When A falls, TAP rises and
 pulls the gate G of the PMOS MT to B, so MT joins T to W; BN = NOT TAP opens the pull-down, and
@@ -80,7 +82,9 @@ The latch output, through an inverter and one starved inverter that shapes its e
 stage's, is the pulse entering stage 0. A long, weak NMOS leaks the latch output to ground, so
 the latch comes up cleared and the chain idle. The TAP of stage 1 clears the latch, so each
 write line is high for three intervals or less at either end of the bias range. WSTART may
-fall again at any time after the edge.
+fall again at any time after the edge. After a pass each stage's T is a few millivolts under
+VC and comes back within about 100 ns, so passes must be at least 100 ns apart (design review
+row 56).
 
 Sizes and the mirror ratio are chosen on the extracted chain, where wiring is a large part of
 each chain node's load; the schematic runs the same chain faster, so the mirror ratio must be
