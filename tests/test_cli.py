@@ -71,7 +71,7 @@ def test_chain_builds_every_cell_under_the_size_limit(tmp_path):
     out = tmp_path / "chain"
     assert run("build", "chain", "--out", out) == 0
     names = {path.stem for path in (out / "cells").glob("*.gds")}
-    assert {"sca_chain8", "chain_stage", "chain_head", "write_driver", "starved_inv"} <= names
+    assert {"sca_chain8", "chain_stage", "chain_head", "chain_tail", "starved_inv"} <= names
     assert ".subckt sca_chain8 WSTART WEND W0 W1 W2 W3 W4 W5 W6 W7 ISTARVE VC VH VDD VSS" in (
         out / "sca_chain8.spice").read_text()
     assert run("merge", out / "cells", "sca_chain8", out / "sca_chain8.gds") == 0
@@ -125,7 +125,7 @@ def test_row_build_prints_its_device_counts(tmp_path, capsys):
 
 def test_chain_build_prints_its_device_counts(tmp_path, capsys):
     assert run("build", "chain", "--out", tmp_path / "chain") == 0
-    assert "sca_chain8: 428 MOS devices, 46 in one cell column (XS0 chain_stage)" in capsys.readouterr().out
+    assert "sca_chain8: 252 MOS devices, 25 in one cell column (XS0 chain_stage)" in capsys.readouterr().out
 
 
 def test_column_of_a_missing_instance_fails():

@@ -1,64 +1,60 @@
-from icetap.prims.boost import write_driver
+import klayout.db as db
+
+from icetap import tech
+from icetap.netlist import Circuit
+from icetap.prims import Canvas, Prim, cut_row
+from icetap.prims.chain_stage import CELL_PITCH, chain_stage
 from icetap.prims.mirror import MIRROR_RATIO, mirror
-from icetap.prims.row import Row
+from icetap.prims.row import CAP, HALF, Row
 from icetap.prims.starved import starved_inv
+from icetap.prims.via import PAD, via_stack
+from icetap.tile import tile
 
 EDGE_DELAY = 9                # inverters behind the WSTART edge pulse, an odd count
-WINDOW_TAP = 3                # stage whose output ends the write pulse, about five intervals
-STAGE_PORTS = ["DIN", "DOUT", "TAP", "W", "ISTARVE", "VBP", "VC", "VH", "VDD", "VSS"]
+WINDOW_TAP = 1                # stage whose TAP ends the write pulse
 
+# STRAPS, nm: Metal5 across the foot of the stage row, bottom to top, with their widths
+STRAPS = [("VH", 800), ("VC", 800), ("VSS", 1000), ("ISTARVE", 300), ("VBP", 300), ("VDD", 1000)]
+STRAP_FLOOR = 300             # stage bottom edge to the first strap
+STRAP_SPACE = 300
+QUIET_SPACE = 1000            # last strap to the DIN and DOUT stubs
 
-def stage(library):
-    """One write address: two starved inverters and the write driver on the middle node.
+# SPINE, nm: Metal4 left of the stage row, inner to outer, with their widths
+SPINE = [("ISTARVE", 200), ("VBP", 200), ("VDD", 1000), ("VSS", 1000)]
+SPINE_SPACE = 500
+OUTSIDE = 500                 # stage row edge to the POUT and DEND risers
 
-    A dummy inverter gives DOUT the same load as the middle node; its output, buffered, is
-    TAP, which the head takes from the tap stage."""
+# LANES, nm: Metal5 between the stage row and the cells under it
+LANE = tech.MX_A
+SUPPLY_LANE = 600
+LANE_SPACE = 300
+LANE_GAP = 1000               # end to end, two nets in one lane
+TOP_LANE = 500                # stage bottom edge to the first lane's via pads
+CELL_GAP = 400                # a lane's via pad to the cell under it
 
-    def draw(name):
-        row = Row(library, name, STAGE_PORTS, wide=["VDD", "VSS"], quiet=["n1", "DOUT", "DIN"])
-        starved = starved_inv(library)
-        bias = {"VBN": "ISTARVE", "VBP": "VBP", "VDD": "VDD", "VSS": "VSS"}
-        row.cell(starved, {"IN": "DIN", "OUT": "n1", **bias}, name="XS1")
-        row.cell(starved, {"IN": "n1", "OUT": "DOUT", **bias}, name="XS2")
-        row.tie("VSS")
-        row.nmos("p", "n1", "VSS", "VSS", 500, name="MNB")
-        row.nmos("tapb", "DOUT", "VSS", "VSS", 500, name="MND")
-        row.nmos("TAP", "tapb", "VSS", "VSS", 1000, name="MNT")
-        row.tie("VDD", "ntap")
-        row.pmos("p", "n1", "VDD", "VDD", 1000, name="MPB")
-        row.pmos("tapb", "DOUT", "VDD", "VDD", 1000, name="MPD")
-        row.pmos("TAP", "tapb", "VDD", "VDD", 2000, name="MPT")
-        row.tie("VDD", "ntap")
-        row.cell(write_driver(library), {"P": "p", "W": "W", "VC": "VC", "VH": "VH",
-                                         "VDD": "VDD", "VSS": "VSS"}, name="XD")
-        return row.finish()
-
-    return library.once("chain_stage", draw)
+REACH = HALF + CAP            # a wire's end past the centre of its last via
 
 
 def head(library):
     """The rising edge of WSTART sets the run latch, whose output is the pulse launched into
-    the chain; the tap stage's output clears it. A pulse EDGE_DELAY inverter delays long, from
+    the chain; the tap stage's TAP clears it. A pulse EDGE_DELAY inverter delays long, from
     WSTART and its delayed inverse, sets the latch, so the window does not depend on how long
-    WSTART stays high."""
+    WSTART stays high. The latch output reaches stage 0 through go_b and one starved inverter,
+    which gives its edges a stage's shape."""
 
     def draw(name):
         row = Row(library, name, ["WSTART", "TAP", "POUT", "ISTARVE", "VBP", "VDD", "VSS"],
                   wide=["VDD", "VSS"])
         delay = [("WSTART", "r"), ("r", "a1")] + [(f"a{k}", f"a{k + 1}") for k in range(1, EDGE_DELAY)]
         nors = [("r", f"a{EDGE_DELAY}", "e"), ("TAP", "runb", "run"), ("e", "run", "runb")]
-        buffers = [("run", "go_b", 500, 1000), ("go_b", "go", 1500, 3000)]
-        loads = ["e", "l1"]
         row.tie("VSS")
         for a, y in delay:
             row.nmos(y, a, "VSS", "VSS", 500)
         for a, b, y in nors:
             row.nmos(y, a, "VSS", "VSS", 500)
             row.nmos(y, b, "VSS", "VSS", 500)
-        for a, y, wn, _ in buffers:
-            row.nmos(y, a, "VSS", "VSS", wn)
-        for a in loads:
-            row.nmos(f"{a}_load", a, "VSS", "VSS", 500)
+        row.nmos("go_b", "run", "VSS", "VSS", 1000)
+        row.nmos("e_load", "e", "VSS", "VSS", 500)
         # A weak leak to ground gives the run latch one state at power-up, so the chain starts
         # idle; the latch's own pull-up holds a set latch against it.
         row.nmos("run", "VDD", "VSS", "VSS", 300, 6000)
@@ -69,48 +65,234 @@ def head(library):
         for a, b, y in nors:
             row.pmos(f"{y}_m", a, "VDD", "VDD", 2000)
             row.pmos(y, b, f"{y}_m", "VDD", 2000)
-        for a, y, _, wp in buffers:
-            row.pmos(y, a, "VDD", "VDD", wp)
-        for a in loads:
-            row.pmos(f"{a}_load", a, "VDD", "VDD", 1000)
+        row.pmos("go_b", "run", "VDD", "VDD", 2000)
+        row.pmos("e_load", "e", "VDD", "VDD", 1000)
         row.tie("VDD", "ntap")
-        starved = starved_inv(library)
         bias = {"VBN": "ISTARVE", "VBP": "VBP", "VDD": "VDD", "VSS": "VSS"}
-        row.cell(starved, {"IN": "go", "OUT": "l1", **bias}, name="XL1")
-        row.cell(starved, {"IN": "l1", "OUT": "POUT", **bias}, name="XL2")
+        row.cell(starved_inv(library), {"IN": "go_b", "OUT": "POUT", **bias}, name="XL")
         return row.finish()
 
     return library.once("chain_head", draw)
 
 
+def tail(library):
+    """WEND buffer behind the last stage: e1 drives the WEND inverter and e2."""
+
+    def draw(name):
+        row = Row(library, name, ["DIN", "WEND", "VDD", "VSS"], wide=["VDD", "VSS"])
+        row.tie("VSS")
+        row.nmos("e1", "DIN", "VSS", "VSS", 500)
+        row.nmos("WEND", "e1", "VSS", "VSS", 500)
+        row.nmos("e2", "e1", "VSS", "VSS", 500)
+        row.tie("VDD", "ntap")
+        row.pmos("e1", "DIN", "VDD", "VDD", 1000)
+        row.pmos("WEND", "e1", "VDD", "VDD", 1000)
+        row.pmos("e2", "e1", "VDD", "VDD", 1000)
+        row.tie("VDD", "ntap")
+        return row.finish()
+
+    return library.once("chain_tail", draw)
+
+
 def chain(library, stages=8, ratio=MIRROR_RATIO, tap=WINDOW_TAP):
-    """Write chain of `stages` stages with its head, bias mirror and WEND buffer."""
+    """Write chain of `stages` stages side by side at the cell pitch, with the head, the bias
+    mirror and the WEND buffer under them. Each W leaves at the top edge of its stage."""
     if stages <= tap:
         raise ValueError(f"chain: {stages} stages cannot hold the window tap at stage {tap}")
     writes = [f"W{k}" for k in range(stages)]
     name = f"sca_chain{stages}"
+    stage = chain_stage(library)
+    head_cell, mirror_cell, tail_cell = head(library), mirror(library, ratio), tail(library)
 
     def draw(name):
-        row = Row(library, name, ["WSTART", "WEND", *writes, "ISTARVE", "VC", "VH", "VDD", "VSS"],
-                  wide=["VDD", "VSS", "VC", "VH"],
-                  quiet=[f"d{k}" for k in range(stages + 1)])
+        canvas = Canvas(library, name)
+
+        # STAGES
+        # Each stage is given a footprint one cell pitch wide, so the tiler leaves the pitch's
+        # 0.33 um between neighbours, which DOUT bridges to the next DIN.
+        box = stage.bbox()
+        pitched = Prim(stage.cell, stage.circuit, stage.ports,
+                       db.Box(box.left, box.bottom, box.left + CELL_PITCH, box.top))
+        straps, y = {}, STRAP_FLOOR
+        for net, width in STRAPS:
+            straps[net] = ("Metal5", y, y + width)
+            y += width + STRAP_SPACE
+        if y - STRAP_SPACE > stage.port("DIN").box.bottom - QUIET_SPACE:
+            raise ValueError(f"{name}: the straps come within {QUIET_SPACE} nm of the DIN stub")
+        placed = tile(canvas, [pitched] * stages, x=box.left, join=straps)
+        for before, after in zip(placed, placed[1:]):
+            out, into = before["DOUT"].box, after["DIN"].box
+            canvas.box("Metal5", out.right, out.bottom, into.left, out.top)
+        left, right = placed[0]["DIN"].box.left, placed[-1]["DOUT"].box.right
+
+        # SPINE
+        pout_x = left - OUTSIDE
+        spine, edge = {}, pout_x - tech.MX_A // 2
+        for net, width in SPINE:
+            edge -= SPINE_SPACE + width
+            spine[net] = (edge + width // 2, width)
+        chain_left = edge
+        dend_x = right + OUTSIDE
+
+        # CELLS UNDER THE STAGES
+        # The head is turned half round, so that POUT, at its starved inverter, lies nearest
+        # stage 0's DIN, and every cell under the stages has its ports facing up. The WEND
+        # buffer sits under the last stage, or right of the head in a chain too short for both.
+        half_turn, flipped = (2, False), (0, True)
+        head_box, tail_box = _turned(head_cell, half_turn), _turned(tail_cell, half_turn)
+        head_x = left - head_box.left
+        tail_x = max(right - tail_box.right, head_x + head_box.right + LANE_GAP - tail_box.left)
+        chain_right = max(dend_x + tech.MX_A // 2, tail_x + tail_box.right)
+        mirror_x = left - _turned(mirror_cell, flipped).left
+        head_columns = _columns(head_cell, half_turn, head_x)
+        tail_columns = _columns(tail_cell, half_turn, tail_x)
+        mirror_columns = _columns(mirror_cell, flipped, mirror_x)
+
+        # LANES
+        # TAP takes the top lane, so that the tap stage's riser meets it past no other via.
+        tap_x = placed[tap]["TAP"].box.center().x
+        ends = {
+            "TAP": [tap_x],
+            "POUT": [pout_x],
+            "DEND": [dend_x],
+            "WSTART": [chain_left + REACH],
+            "WEND": [chain_right - REACH],
+        }
+        # A lane from the spine covers its riser, so that a via at the lane's end keeps its end cap.
+        for net, (x, width) in spine.items():
+            ends[net] = [x - width // 2 - CAP + REACH]
+        drops = {net: [head_columns[net]] for net in ("TAP", "POUT", "WSTART", "ISTARVE", "VBP", "VDD", "VSS")}
+        drops["DEND"] = [tail_columns["DIN"]]
+        drops["WEND"] = [tail_columns["WEND"]]
+        drops["VDD"].append(tail_columns["VDD"])
+        drops["VSS"].append(tail_columns["VSS"])
+        lanes, bottom = _lanes(ends, drops, -TOP_LANE)
+        head_top = bottom - CELL_GAP
+        _place(canvas, head_cell, half_turn, head_x, head_top)
+        _place(canvas, tail_cell, half_turn, tail_x, head_top)
+        _drops(library, canvas, lanes, drops, head_top)
+
+        head_bottom = head_top - head_box.height()
+        feed_drops = {net: [mirror_columns[net]] for net in ("ISTARVE", "VBP", "VDD", "VSS")}
+        feeds, bottom = _lanes({net: ends[net] for net in feed_drops}, feed_drops, head_bottom - CELL_GAP)
+        mirror_top = bottom - CELL_GAP
+        _place(canvas, mirror_cell, flipped, mirror_x, mirror_top)
+        _drops(library, canvas, feeds, feed_drops, mirror_top)
+
+        # TAP, POUT AND DEND RISERS
+        riser = placed[tap]["TAP"].box
+        canvas.box("Metal4", riser.left, lanes["TAP"][0] - REACH, riser.right, riser.bottom)
+        canvas.cut("Via4", tap_x, lanes["TAP"][0])
+        for net, x, stub in (("POUT", pout_x, placed[0]["DIN"].box), ("DEND", dend_x, placed[-1]["DOUT"].box)):
+            y, lane_y = stub.center().y, lanes[net][0]
+            canvas.box("Metal5", min(x - REACH, stub.left), stub.bottom, max(x + REACH, stub.right), stub.top)
+            canvas.box("Metal4", x - tech.MX_A // 2, lane_y - REACH, x + tech.MX_A // 2, y + REACH)
+            canvas.cut("Via4", x, y)
+            canvas.cut("Via4", x, lane_y)
+
+        # SPINE RISERS
+        for net, (x, width) in spine.items():
+            _, low, high = straps[net]
+            lowest = feeds[net][0] - feeds[net][1] // 2
+            riser = canvas.box("Metal4", x - width // 2, lowest - CAP, x + width // 2, high)
+            canvas.box("Metal5", riser.left - CAP, low, placed[0][net].box.center().x, high)
+            _cuts(canvas, db.Box(riser.left, low, riser.right, high))
+            for y, lane_width, _ in (lanes[net], feeds[net]):
+                _cuts(canvas, db.Box(riser.left, y - lane_width // 2, riser.right, y + lane_width // 2))
+        for net in ("VC", "VH"):
+            _, low, high = straps[net]
+            canvas.box("Metal5", chain_left, low, placed[0][net].box.center().x, high)
+
+        # PORTS
+        for net in ("ISTARVE", "VDD", "VSS"):
+            x, width = spine[net]
+            high = straps[net][2]
+            canvas.pin(net, "Metal4", db.Box(x - width // 2, high - 2 * width, x + width // 2, high), label=True)
+        for net in ("VC", "VH"):
+            _, low, high = straps[net]
+            canvas.pin(net, "Metal5", db.Box(chain_left, low, chain_left + high - low, high), label=True)
+        for net, x in (("WSTART", chain_left), ("WEND", chain_right - LANE)):
+            y = lanes[net][0]
+            canvas.pin(net, "Metal5", db.Box(x, y - LANE // 2, x + LANE, y + LANE // 2), label=True)
+        for k, ports in enumerate(placed):
+            riser = ports["W"].box
+            canvas.pin(f"W{k}", "Metal4", db.Box(riser.left, riser.top - riser.width(), riser.right, riser.top),
+                       label=True)
+
+        # CIRCUIT
+        circuit = Circuit(name, ["WSTART", "WEND", *writes, "ISTARVE", "VC", "VH", "VDD", "VSS"])
         supplies = {"VDD": "VDD", "VSS": "VSS"}
-        row.cell(mirror(library, ratio), {"ISTARVE": "ISTARVE", "VBP": "VBP", **supplies}, name="XM")
-        row.cell(head(library), {"WSTART": "WSTART", "TAP": f"t{tap}", "POUT": "d0",
-                                 "ISTARVE": "ISTARVE", "VBP": "VBP", **supplies}, name="XH")
+        circuit.instance(mirror_cell.circuit, "XM", {"ISTARVE": "ISTARVE", "VBP": "VBP", **supplies})
+        circuit.instance(head_cell.circuit, "XH", {"WSTART": "WSTART", "TAP": f"t{tap}", "POUT": "d0",
+                                                   "ISTARVE": "ISTARVE", "VBP": "VBP", **supplies})
         for k in range(stages):
-            row.cell(stage(library), {"DIN": f"d{k}", "DOUT": f"d{k + 1}", "TAP": f"t{k}",
-                                      "W": f"W{k}", "ISTARVE": "ISTARVE", "VBP": "VBP",
-                                      "VC": "VC", "VH": "VH", **supplies}, name=f"XS{k}")
-        row.tie("VSS")
-        row.nmos("e1", f"d{stages}", "VSS", "VSS", 500)
-        row.nmos("WEND", "e1", "VSS", "VSS", 500)
-        row.nmos("e2", "e1", "VSS", "VSS", 500)
-        row.tie("VDD", "ntap")
-        row.pmos("e1", f"d{stages}", "VDD", "VDD", 1000)
-        row.pmos("WEND", "e1", "VDD", "VDD", 1000)
-        row.pmos("e2", "e1", "VDD", "VDD", 1000)
-        row.tie("VDD", "ntap")
-        return row.finish(label=True)
+            circuit.instance(stage.circuit, f"XS{k}", {
+                "DIN": f"d{k}", "DOUT": f"d{k + 1}", "W": f"W{k}", "TAP": f"t{k}", "ISTARVE": "ISTARVE",
+                "VBP": "VBP", "VC": "VC", "VH": "VH", **supplies})
+        circuit.instance(tail_cell.circuit, "XE", {"DIN": f"d{stages}", "WEND": "WEND", **supplies})
+        return canvas.prim(circuit)
 
     return library.once(name, draw)
+
+
+# PLACEMENT UNDER THE STAGES
+def _turned(prim, turn):
+    rotation, mirror = turn
+    return prim.bbox().transformed(db.Trans(rotation, mirror, 0, 0))
+
+
+def _columns(prim, turn, x):
+    """x of each port column of a row cell placed turned at x."""
+    rotation, mirror = turn
+    trans = db.Trans(rotation, mirror, x, 0)
+    return {port.name: port.box.transformed(trans).center().x for port in prim.ports}
+
+
+def _place(canvas, prim, turn, x, top):
+    rotation, mirror = turn
+    canvas.place(prim, x, top - _turned(prim, turn).top, mirror, rotation)
+
+
+def _lanes(ends, drops, top):
+    """Pack each net's span into Metal5 lanes from the top edge down, nets sharing a lane where
+    their spans lie apart. Returns net -> (y, width, xs) and the lowest edge of any via pad."""
+    found, lanes = {}, []
+    for net in ends:
+        xs = sorted(ends[net] + drops.get(net, []))
+        span = (xs[0] - REACH, xs[-1] + REACH)
+        width = SUPPLY_LANE if net in ("VDD", "VSS") else LANE
+        for lane in lanes:
+            if all(span[0] >= high + LANE_GAP or span[1] <= low - LANE_GAP for low, high in lane["spans"]):
+                break
+        else:
+            lane = {"spans": [], "nets": []}
+            lanes.append(lane)
+        lane["spans"].append(span)
+        lane["nets"].append((net, width, xs))
+    edge, low = top, top
+    for lane in lanes:
+        width = max(max(w for _, w, _ in lane["nets"]), PAD["Metal4"])
+        y = tech.snap(edge - width / 2)
+        for net, lane_width, xs in lane["nets"]:
+            found[net] = (y, lane_width, xs)
+        edge = y - width // 2 - LANE_SPACE
+        low = y - width // 2
+    return found, low
+
+
+def _drops(library, canvas, lanes, drops, top):
+    """Each port column of a cell whose top edge is at top, up on Metal3 to its lane, with a via
+    stack to it and the lane drawn across all its ends."""
+    for net, columns in drops.items():
+        y, width, xs = lanes[net]
+        canvas.box("Metal5", xs[0] - REACH, y - width // 2, xs[-1] + REACH, y + width // 2)
+        for x in columns:
+            canvas.box("Metal3", x - tech.MX_A // 2, top - tech.MX_A, x + tech.MX_A // 2, y)
+            canvas.place(via_stack(library, "Metal3", "Metal4"), x, y)
+            canvas.cut("Via4", x, y)
+
+
+def _cuts(canvas, box):
+    """Via4 over the crossing of a Metal4 riser and a Metal5 strap or lane."""
+    cut_row(canvas, "Via4", box.left + tech.MX_C, box.bottom + tech.MX_C,
+            box.right - tech.MX_C, box.top - tech.MX_C, tech.VIA_B)

@@ -12,9 +12,9 @@ layers, with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim` at 1.2 V. A calibrati
 
 | block | state |
 |---|---|
-| primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack, starved inverter, bias mirror, bootstrapped write-line driver, transmission gate, bootstrapped input switch, write-chain stage one cell pitch wide (`prims.chain_stage`, not yet in the chain) |
+| primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack, starved inverter, bias mirror, bootstrapped write-line driver, transmission gate, bootstrapped input switch, write-chain stage one cell pitch wide (`prims.chain_stage`) |
 | memory cell `sca_cell` | drawn, DRC and LVS clean, signed off with its own rows |
-| write chain `sca_chain8` | eight stages with head and mirror, drawn, DRC and LVS clean, own rows in `signoff/sca_chain.toml` |
+| write chain `sca_chain8` | eight chain stages side by side at the cell pitch, with the head, mirror and WEND buffer under them, DRC and LVS clean, own rows in `signoff/sca_chain.toml` |
 | write path | eight memory cells written by the chain, pedestal rows and the input-plate fault in `signoff/sca_write.toml`, signed off |
 | capacitor row `sca_row16`, `sca_row64` | memory cells with a tied dummy MIM unit at each end and a VC bus in a closed ptap ring, with the read end: Cf, Trst, Sbus and a bootstrapped read-line driver (`prims.read_driver`) under each cell; DRC and LVS clean at 16 and 64 cells, edge rows and the dummy and ring faults in `signoff/sca_row.toml` |
 | read-out of the row | `benches/read.sp` on the extracted 16-cell row with the ideal amplifier: offset, gain, residual and device-stress rows in `signoff/sca_read.toml`, gain sigma with mismatch and the fast corners' held stress not met (see `signoff/pending`) |
