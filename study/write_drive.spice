@@ -87,8 +87,10 @@ xwell t vss nwell_junction w=7.6u l=56u
 .ends stage_q
 
 * CANDIDATE R: Q WITH AN NMOS CAPACITOR AS IN N, 360 UM X 1 UM, SO THAT T CARRIES ONLY THE SMALL WELL
-* OF MT AND MCH (25 MOS)
-.subckt stage_r din dout w tap vbn vbp vc vh vdd vss wcb=360u ncb=36 lcb=1u wbp=60u nbp=20 wbn=30u nbn=10 wmt=2u wi=8u ni=4 ws=2u wdum=6u
+* OF MT AND MCH (25 MOS). MDB's inverter runs from VH, so that B's fast rise cannot lift MDB
+* past VDD and MD2's gate, and B's pull-up has its well on VH, so that VH up before VDD
+* forward-biases no junction.
+.subckt stage_r din dout w tap vbn vbp vc vh vdd vss wcb=360u ncb=36 lcb=1u wbp=60u nbp=20 wbn=30u nbn=10 wmt=2u wi=8u ni=4 ws=2u wdum=6u wdn=1u wpd=3u
 xs1 din a vbn vbp vdd vss starved
 xs2 a dout vbn vbp vdd vss starved
 xsn tap a vss vss sg13_lv_nmos w={ws} l=0.13u
@@ -96,12 +98,12 @@ xsp tap a vdd vdd sg13_lv_pmos w={2*ws} l=0.13u
 xbnn bn tap vss vss sg13_lv_nmos w={wi} l=0.13u ng={ni}
 xbnp bn tap vdd vdd sg13_lv_pmos w={2*wi} l=0.13u ng={ni}
 xbn b bn vss vss sg13_lv_nmos w={wbn} l=0.13u ng={nbn}
-xbp b bn vh vdd sg13_lv_pmos w={wbp} l=0.13u ng={nbp}
-xdbn mdb b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdbp mdb b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmc w vdd m1 vss sg13_lv_nmos w=2u l=0.13u
-xmd1 m1 bn m2 vss sg13_lv_nmos w=2u l=0.13u
-xmd2 m2 mdb vss vss sg13_lv_nmos w=2u l=0.13u
+xbp b bn vh vh sg13_lv_pmos w={wbp} l=0.13u ng={nbp}
+xdbn mdb b vss vss sg13_lv_nmos w={wdn} l=0.13u
+xdbp mdb b vh vh sg13_lv_pmos w={2*wdn} l=0.13u
+xmc w vdd m1 vss sg13_lv_nmos w={wpd} l=0.13u
+xmd1 m1 bn m2 vss sg13_lv_nmos w={wpd} l=0.13u
+xmd2 m2 mdb vss vss sg13_lv_nmos w={wpd} l=0.13u
 xmt w g t t sg13_lv_pmos w={wmt} l=0.13u
 xmch t w vc t sg13_lv_pmos w=0.5u l=0.13u
 xmgn g tap b vss sg13_lv_nmos w=1u l=0.13u
