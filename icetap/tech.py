@@ -67,6 +67,7 @@ PSD_A = 310       # pSD width
 PSD_C1 = 30       # pSD enclosure of P+Activ in PWell
 PSD_C = 180       # pSD enclosure of P+Activ in NWell
 PSD_D = 180       # pSD space to unrelated N+Activ in PWell
+PSD_D1 = 30       # pSD space to N+Activ in NWell
 PSD_I = 300       # pSD enclosure of PFET gate
 PSD_J = 300       # pSD space to NFET gate
 PSD_K = 250000    # pSD area, nm^2

@@ -1,16 +1,14 @@
-import math
-
 import klayout.db as db
 
 from icetap import tech
 from icetap.netlist import Circuit
 from icetap.prims import Canvas
 from icetap.prims.column import Column
-from icetap.prims.mos import INNER_DIFFUSION, pmos
-from icetap.prims.row import CAP, HALF, SPACE_SAME, SPACE_TIE, TRACK
+from icetap.prims.mos import nmos_cap, pmos
+from icetap.prims.row import CAP, HALF, TRACK
 from icetap.prims.starved import STARVE_L, STARVE_N, STARVE_P, SWITCH_N, SWITCH_P, starved_inv
-from icetap.prims.tie import TIE, ntap
-from icetap.prims.via import PAD, via_stack
+from icetap.prims.tie import TIE, ntap, ptap
+from icetap.prims.via import via_stack
 
 PORTS = ["DIN", "DOUT", "W", "TAP", "ISTARVE", "VBP", "VC", "VH", "VDD", "VSS"]
 
@@ -31,7 +29,7 @@ SIZES = {
     "MCH": (500, 1),
     "MGN": (1000, 1),
     "MGU": (500, 1),
-    "MCB": (240000, 24),
+    "MCB": (360000, 36),
     "MDUM": (6000, 2),
 }
 BOOST_L = 1000                # MCB
@@ -53,34 +51,37 @@ NETS = {
     "MCH": ("pmos", "T", "W", "VC", "T"),
     "MGN": ("nmos", "G", "TAP", "B", "VSS"),
     "MGU": ("nmos", "VDD", "MDB", "G", "VSS"),
-    "MCB": ("pmos", "T", "B", "T", "T"),
+    "MCB": ("nmos", "B", "T", "B", "VSS"),
     "MDUM": ("nmos", "VSS", "DOUT", "VSS", "VSS"),
 }
 
 # RISERS, nm
-# B lands on MCB's gate bar, and G, W and VC on MT and MCH. BN and TAP lie right of the
-# multi-finger drivers, because a row puts no gate column over a multi-finger device.
-RISERS = {"VSS": 200, "B": 800, "ISTARVE": 1400, "DIN": 2000, "A": 2600, "VDD": 3200, "VBP": 3800,
-          "MDB": 4400, "DOUT": 5000, "G": 5600, "W": 6200, "VC": 6800, "BN": 7400, "TAP": 8000,
-          "VH": 8600}
+# A, B and B_TOP share an x. A's riser stays in the inverter rows, B's runs from its drivers up
+# to MCB's bottom stripe, and B_TOP, the same net, from MCB's top stripe up to MGN, so no B
+# riser runs over MCB and each has VDD's riser beside it and ISTARVE's 1.2 um away. G, W and VC
+# land on MT and MCH. BN and TAP lie right of the multi-finger drivers, because a row puts no
+# gate column over a multi-finger device.
+RISERS = {"VSS": 200, "ISTARVE": 1400, "DIN": 2000, "A": 2600, "B": 2600, "B_TOP": 2600,
+          "VDD": 3200, "VBP": 3800, "MDB": 4400, "DOUT": 5000, "G": 5600, "W": 6200, "VC": 6800,
+          "BN": 7400, "TAP": 8000, "VH": 8600}
 REACH = {"W": "top", "TAP": "bottom", "ISTARVE": "both", "VBP": "both", "VC": "both", "VH": "both",
          "VDD": "both", "VSS": "both"}
 
 # FOOTPRINT, nm
-CELL_PITCH = 9370             # memory cell
-WIDTH = 9040                  # the read driver's, so that stages at the cell pitch keep their space
+WIDTH = 9040                  # the read driver's, so that stages at the 9.37 um pitch keep their space
+EDGE = -tech.NW_E             # left edge of the column, the well of a row's first ntap
 
-# BOOSTED WELL
-# MCB, MT and MCH share one NWell on T, and the next stage's well on its own T lies one cell
-# pitch away, 1.8 um clear of it (NW.b1). So MCB's gates run along x, each as wide as that
-# well allows, and it is drawn as more gates than its SPICE fingers, of the same total width
-# to the grid.
-WELL_SPACE = 1800             # NW.b1
-BOOST_GATES = math.ceil(SIZES["MCB"][0] / (CELL_PITCH - WELL_SPACE - 2 * tech.NW_C))
+# BOOST CAPACITOR
+# MCB is drawn turned, its gates along x across the column, as more gates than its SPICE
+# fingers of the same total width to the grid. Two substrate tie rows split it so that no N+
+# diffusion lies over 20 um from a tie (LU.b), and the outer parts, with a tie on one side
+# only, are the shorter.
+# Note that the extraction counts poly area capacitance under MCB's gates as well, about 31 fF
+# from T to VSS that the device model already holds as gate capacitance.
+BOOST_PARTS = (12, 19, 12)    # gates, bottom to top
+BOOST_GATES = sum(BOOST_PARTS)
 BOOST_GATE_W = tech.snap(SIZES["MCB"][0] / BOOST_GATES)
-# An NWell tie splits MCB 16 um up and another sits beside MT, so that no P+ diffusion of the
-# well lies over 20 um from a tie (LU.a).
-LOWER_GATES = 11
+TIE_SPACE = tech.PSD_C1 + tech.PSD_D      # tie row to MCB's diffusion
 
 
 def chain_stage(library):
@@ -95,19 +96,17 @@ def chain_stage(library):
     def draw(name):
         column = Column(library, name, REACH, RISERS, wide=["VDD", "VSS"])
 
-        # STARVED INVERTERS AND THE TAP AND MDB INVERTERS
-        row = column.row(["DIN", "A", "DOUT", "ISTARVE", "TAP", "MDB", "B", "VSS"])
+        # STARVED INVERTERS AND THE TAP INVERTER
+        row = column.row(["DIN", "A", "DOUT", "ISTARVE", "TAP", "VSS"])
         row.tie("VSS")
-        _device(row, "MDN")
         row.nmos("sn1", "ISTARVE", "VSS", "VSS", STARVE_N, STARVE_L, name="XS1_MNS")
         row.nmos("A", "DIN", "sn1", "VSS", SWITCH_N, name="XS1_MN")
         row.nmos("DOUT", "A", "sn2", "VSS", SWITCH_N, name="XS2_MN")
         row.nmos("sn2", "ISTARVE", "VSS", "VSS", STARVE_N, STARVE_L, name="XS2_MNS")
         _device(row, "MSN")
 
-        row = column.row(["DIN", "A", "DOUT", "VBP", "TAP", "MDB", "B", "VDD"])
+        row = column.row(["DIN", "A", "DOUT", "VBP", "TAP", "VDD"])
         row.tie("VDD", "ntap")
-        _device(row, "MDP")
         row.pmos("A", "DIN", "sp1", "VDD", SWITCH_P, name="XS1_MP")
         row.pmos("sp1", "VBP", "VDD", "VDD", STARVE_P, STARVE_L, name="XS1_MPS")
         row.pmos("DOUT", "A", "sp2", "VDD", SWITCH_P, name="XS2_MP")
@@ -132,17 +131,28 @@ def chain_stage(library):
         row.tie("VSS")
         _device(row, "MBN")
 
+        # MDB
+        row = column.row(["B", "MDB", "VDD", "VSS"])
+        row.tie("VSS")
+        _device(row, "MDN")
+        row.tie("VDD", "ntap")
+        _device(row, "MDP")
+
         # BOOST CAPACITOR, MT AND MCH
-        column.cell(_boosted_well(library))
+        column.cell(_boost(library))
 
         # W PULL-DOWN, G AND DOUT'S DUMMY LOAD
         # MDUM gives DOUT the gate load that MSN and MSP give A, so a pulse's two edges cross
-        # the stage in equal times and its width holds along the chain.
-        row = column.row(["W", "VDD", "MDB", "BN", "G", "TAP", "B", "DOUT", "VSS"])
+        # the stage in equal times and its width holds along the chain. MGN takes B from MCB's
+        # top stripe, on a riser of its own, so that G stays beside MT and never runs down past
+        # DOUT's riser.
+        row = column.row(["W", "VDD", "MDB", "BN", "G", "TAP", "B_TOP", "DOUT", "VSS"])
         row.tie("VSS")
         _device(row, "MDUM")
-        for device in ("MD1", "MD2", "MC", "MGN", "MGU"):
+        for device in ("MD1", "MD2", "MC"):
             _device(row, device)
+        _device(row, "MGN", {"B": "B_TOP"})
+        _device(row, "MGU")
 
         canvas, risers, body = column.finish(Canvas(library, name))
         if body.width() > WIDTH:
@@ -168,8 +178,9 @@ def chain_stage(library):
     return library.once("chain_stage", draw)
 
 
-def _device(row, name, pieces=1):
-    kind, drain, gate, source, body = NETS[name]
+def _device(row, name, rename=None, pieces=1):
+    kind, *nets = NETS[name]
+    drain, gate, source, body = (rename.get(net, net) if rename else net for net in nets)
     w, fingers = SIZES[name]
     if w % (fingers * tech.GRID) or fingers % pieces:
         raise ValueError(f"chain_stage: {name} of {w} nm in {fingers} fingers cannot be drawn as "
@@ -192,76 +203,63 @@ def _schematic(library, name):
     return circuit
 
 
-# BOOSTED WELL
-def _plate(library, gates):
-    """Part of MCB: gates of BOOST_GATE_W by BOOST_L with every drain joined to the source strap
-    on Metal1, both being T. Ports T, the strap, and B, the gate pad."""
-
-    def draw(name):
-        device = pmos(library, BOOST_GATE_W, BOOST_L, gates)
-        canvas = Canvas(library, name)
-        ports = {p.name: p for p in canvas.place(device)}
-        strap = ports["S"].box
-        for k in range(1, gates + 1, 2):
-            x = tech.CNT_C + tech.CNT_A // 2 + k * (BOOST_L + INNER_DIFFUSION)
-            canvas.box("Metal1", x - tech.M1_A // 2, strap.bottom, x + tech.M1_A // 2, strap.top + tech.M1_B)
-        canvas.pin("T", "Metal1", strap)
-        canvas.pin("B", "Metal1", ports["G"].box)
-        return canvas.prim(Circuit(name, ["T", "B"]))
-
-    return library.once(f"chain_stage_mcb{gates}", draw)
-
-
-def _boosted_well(library):
-    """MCB in two parts turned so that its gates run along x, with MT and MCH over it in the same
-    NWell on T. B's gate bar runs up the left side under its riser and T's strap up the right.
-    Ports B, W, G and VC are Metal3 pads on their risers; T stays inside."""
+# BOOST CAPACITOR
+def _boost(library):
+    """MCB in three parts between two substrate tie rows, with MT and MCH over it in a small
+    NWell on T. B's strap runs up the left side and T's gate bar up the right. The ports are
+    Metal3 pads on their risers, B and B_TOP on MCB's outer stripes, G, W and VC on MT and MCH,
+    and VSS on the tie rows. T stays inside."""
 
     def draw(name):
         canvas = Canvas(library, name)
-        lower, upper = _plate(library, LOWER_GATES), _plate(library, BOOST_GATES - LOWER_GATES)
-        turn = 1                                  # 90 degrees: x becomes y, the gate pad goes left
-        right = RISERS["B"] + lower.port("B").box.center().y
-        lower_top = _activ(library, lower).right
-        upper_y = lower_top + 2 * SPACE_TIE + TIE
-        top = upper_y + _activ(library, upper).right
-        placed = [{p.name: p for p in canvas.place(plate, right, y, rotation=turn)}
-                  for plate, y in ((lower, 0), (upper, upper_y))]
-        left = right - BOOST_GATE_W
+        parts, pads, y = [], {"VSS": []}, 0
+        for number, gates in enumerate(BOOST_PARTS):
+            if number:
+                pads["VSS"].append(_tie_row(library, canvas, parts[-1], y + TIE_SPACE))
+                y += 2 * TIE_SPACE + TIE
+            plate = nmos_cap(library, BOOST_GATE_W, BOOST_L, gates)
+            x = EDGE - plate.bbox().bottom
+            turn = db.Trans(1, True, x, y)        # x and y swap: strap left, gate bar right
+            ports = {p.name: p.box for p in canvas.place(plate, x, y, mirror=True, rotation=1)}
+            ports["Activ"] = _activ(library, plate).transformed(turn)
+            parts.append(ports)
+            y = ports["Activ"].top
 
-        # T AND B BETWEEN THE PARTS
-        straps = [ports["T"].box for ports in placed]
-        bars = [ports["B"].box for ports in placed]
-        canvas.box("Metal1", straps[0].left, straps[0].top, straps[0].right, straps[1].bottom)
-        canvas.box("Metal1", bars[0].left, bars[0].top, bars[0].right, bars[1].bottom)
-
-        # NWELL TIES
-        tie_left = max(left - tech.NW_C + tech.NW_E, bars[0].right + tech.M1_B)
-        tie_y = lower_top + SPACE_TIE
-        canvas.place(ntap(library, right - tie_left, TIE), tie_left, tie_y)
-        canvas.box("Metal1", right, tie_y, straps[0].right, tie_y + TIE)
+        # B AND T BETWEEN THE PARTS
+        for lower, upper in zip(parts, parts[1:]):
+            for port in ("S", "G"):
+                canvas.box("Metal1", lower[port].left, lower[port].top, lower[port].right,
+                           upper[port].bottom)
+        strap, bar = parts[0]["S"], parts[0]["G"]
+        if not strap.right < RISERS["B"] < bar.left:
+            raise ValueError(f"{name}: the B riser misses MCB's outer stripe")
 
         # MT AND MCH
-        # Their poly end caps keep GAT_D from MCB's diffusion, and their T stripes reach down to
-        # MCB's top stripe.
+        # The NWell on T adds junction capacitance that the extraction does not show, so MT, MCH
+        # and the ntap sit at their minimum spaces and their three wells merge into one. The ntap
+        # is as tall as MCH, to meet the Activ area rule inside MCH's well.
+        top = parts[-1]["Activ"].top
         mt, mch = pmos(library, SIZES["MT"][0]), pmos(library, SIZES["MCH"][0])
-        strip_y = top + tech.GAT_C + tech.GAT_D
+        strip_y = top + tech.NW_D + tech.NW_C
         mt_x = RISERS["G"] - mt.port("G").box.center().x
-        mch_x = mt_x + _activ(library, mt).right + SPACE_SAME
-        devices = {"MT": {p.name: p for p in canvas.place(mt, mt_x, strip_y)},
-                   "MCH": {p.name: p for p in canvas.place(mch, mch_x, strip_y)}}
-        stripe_y = top - tech.CNT_C - tech.CNT_A // 2
-        for stripe in (devices["MT"]["S"].box, devices["MCH"]["D"].box):
-            canvas.box("Metal1", stripe.left, stripe_y, stripe.right, stripe.bottom)
-        tie_y = top + SPACE_TIE
-        canvas.place(ntap(library, mt_x - SPACE_TIE - tie_left, TIE), tie_left, tie_y)
-        canvas.box("Metal1", tie_left, stripe_y, mt_x - SPACE_TIE, tie_y)
-        canvas.box("NWell", left - tech.NW_C, -tech.NW_C, right + tech.NW_C,
-                   strip_y + _activ(library, mt).top + tech.NW_C)
+        mch_x = mt_x + _activ(library, mt).right + tech.ACT_B
+        devices = {"MT": {p.name: p.box for p in canvas.place(mt, mt_x, strip_y)},
+                   "MCH": {p.name: p.box for p in canvas.place(mch, mch_x, strip_y)}}
+        tie_x = mch_x + _activ(library, mch).right + tech.PSD_C + tech.PSD_D1
+        tie = canvas.place(ntap(library, TIE, SIZES["MCH"][0]), tie_x, strip_y)[0].box
+
+        # T
+        # A Metal1 link under MT and MCH joins their T stripes and the tie to the gate bar.
+        link_top = min(devices["MT"]["D"].bottom, devices["MCH"]["S"].bottom) - tech.M1_B
+        link_bottom = link_top - tech.M1_A
+        bar = parts[-1]["G"]
+        canvas.box("Metal1", devices["MT"]["S"].left, link_bottom, bar.right, link_top)
+        for box in (devices["MT"]["S"], devices["MCH"]["D"], tie):
+            canvas.box("Metal1", box.left, link_bottom, box.right, box.bottom)
+        canvas.box("Metal1", bar.left, bar.top, bar.right, link_bottom)
 
         # W, G, VC AND B TO THEIR RISERS
-        pads = {}
-        drain, gate = devices["MT"]["D"].box, devices["MCH"]["G"].box
+        drain, gate = devices["MT"]["D"], devices["MCH"]["G"]
         y = gate.center().y
         if not drain.center().x < RISERS["W"] < gate.center().x:
             raise ValueError(f"{name}: the W riser is off the link from MT to MCH")
@@ -271,22 +269,36 @@ def _boosted_well(library):
                    gate.center().x + HALF + CAP, y + TRACK // 2)
         pads["W"] = _pad(canvas, via_stack(library, "Metal2", "Metal3"), RISERS["W"], y)
 
-        source = devices["MCH"]["S"].box
+        source = devices["MCH"]["S"]
         y = source.center().y
         _via1(canvas, source.center().x, y)
         canvas.box("Metal2", source.center().x - HALF - CAP, y - TRACK // 2, RISERS["VC"], y + TRACK // 2)
         pads["VC"] = _pad(canvas, via_stack(library, "Metal2", "Metal3"), RISERS["VC"], y)
 
-        pad = devices["MT"]["G"].box.center()
+        pad = devices["MT"]["G"].center()
         pads["G"] = _pad(canvas, via_stack(library, "Metal1", "Metal3"), pad.x, pad.y)
+        stripe = tech.CNT_C + tech.CNT_A // 2
         pads["B"] = _pad(canvas, via_stack(library, "Metal1", "Metal3"), RISERS["B"],
-                         bars[0].bottom + PAD["Metal1"] // 2)
+                         parts[0]["Activ"].bottom + stripe)
+        pads["B_TOP"] = _pad(canvas, via_stack(library, "Metal1", "Metal3"), RISERS["B_TOP"],
+                             top - stripe)
 
-        for net, box in pads.items():
-            canvas.pin(net, "Metal3", box)
+        for net, boxes in pads.items():
+            for box in boxes if isinstance(boxes, list) else [boxes]:
+                canvas.pin(net, "Metal3", box)
         return canvas.prim(Circuit(name, list(pads)))
 
     return library.once("chain_stage_boost", draw)
+
+
+def _tie_row(library, canvas, part, y):
+    """A substrate tie row from B's strap to T's gate bar, joined on Metal2 to a VSS pad."""
+    left, right = part["S"].right + tech.M1_B, part["G"].left - tech.M1_B
+    canvas.place(ptap(library, right - left, TIE), left, y)
+    x, centre = left + CAP + HALF, y + TIE // 2
+    canvas.cut("Via1", x, centre)
+    canvas.box("Metal2", RISERS["VSS"], centre - TRACK // 2, x + HALF + CAP, centre + TRACK // 2)
+    return _pad(canvas, via_stack(library, "Metal2", "Metal3"), RISERS["VSS"], centre)
 
 
 def _activ(library, prim):

@@ -17,7 +17,12 @@ def pmos(library, w, l=tech.GAT_A, fingers=1):
     return _mos(library, "pmos", w, l, fingers)
 
 
-def _mos(library, kind, w, l, fingers):
+def nmos_cap(library, w, l, fingers):
+    """NMOS with every source and drain on one Metal1 strap, a capacitor from G to S."""
+    return _mos(library, "nmos", w, l, fingers, joined=True)
+
+
+def _mos(library, kind, w, l, fingers, joined=False):
     w, l = tech.snap(w), tech.snap(l)
     if w < tech.CNT_A + 2 * tech.CNT_C:
         raise ValueError(f"{kind}: w = {w} nm leaves no room for a contact")
@@ -25,11 +30,11 @@ def _mos(library, kind, w, l, fingers):
         raise ValueError(f"{kind}: l = {l} nm is under the minimum {tech.GAT_A} nm")
     if fingers < 1:
         raise ValueError(f"{kind}: fingers must be at least 1")
-    name = f"{kind}_w{w}_l{l}_nf{fingers}"
-    return library.once(name, lambda name: _draw_mos(library, name, kind, w, l, fingers))
+    name = f"{kind}{'cap' if joined else ''}_w{w}_l{l}_nf{fingers}"
+    return library.once(name, lambda name: _draw_mos(library, name, kind, w, l, fingers, joined))
 
 
-def _draw_mos(library, name, kind, w, l, fingers):
+def _draw_mos(library, name, kind, w, l, fingers, joined=False):
     canvas = Canvas(library, name)
     pitch = l + INNER_DIFFUSION
     gates = [END_DIFFUSION + k * pitch for k in range(fingers)]
@@ -69,7 +74,12 @@ def _draw_mos(library, name, kind, w, l, fingers):
     # STRAPS
     sources, drains = stripes[0::2], stripes[1::2]
     source, drain, drain_metal = sources[0], drains[0], "Metal1"
-    if len(sources) > 1:
+    if joined:
+        # Every stripe is one net, so the strap meets the stripe ends with no gap.
+        strap_top = min(s.bottom for s in stripes)
+        source = canvas.box("Metal1", stripes[0].left, strap_top - GATE_PAD, stripes[-1].right,
+                            strap_top)
+    elif len(sources) > 1:
         strap_top = min(s.bottom for s in stripes) - tech.M1_B
         source = canvas.box("Metal1", sources[0].left, strap_top - tech.M1_A,
                             sources[-1].right, strap_top)
@@ -77,7 +87,7 @@ def _draw_mos(library, name, kind, w, l, fingers):
             canvas.box("Metal1", s.left, strap_top - tech.M1_A, s.right, s.bottom)
     # The source strap closes the space under the stripes, so every drain of a multi-finger
     # device leaves on a Metal2 strap, even a lone one.
-    if len(sources) > 1:
+    if len(sources) > 1 and not joined:
         via_y = (drains[0].bottom + drains[0].top) // 2
         half = tech.VIA_A // 2
         for d in drains:
@@ -95,10 +105,12 @@ def _draw_mos(library, name, kind, w, l, fingers):
         canvas.box("pSD", -tech.PSD_C, -tech.PSD_I, width + tech.PSD_C, w + tech.PSD_I)
         canvas.box("NWell", -tech.NW_C, -tech.NW_C, width + tech.NW_C, w + tech.NW_C)
 
-    canvas.pin("D", drain_metal, drain)
+    if not joined:
+        canvas.pin("D", drain_metal, drain)
     canvas.pin("G", "Metal1", gate)
     canvas.pin("S", "Metal1", source)
-    circuit = Circuit(name, ["D", "G", "S", "B"])
+    circuit = Circuit(name, ["G", "S", "B"] if joined else ["D", "G", "S", "B"])
     model = tech.NMOS if kind == "nmos" else tech.PMOS
-    circuit.add(model, "M", ["D", "G", "S", "B"], w=fingers * w * 1e-9, l=l * 1e-9, ng=fingers)
+    terminals = ["S" if joined else "D", "G", "S", "B"]
+    circuit.add(model, "M", terminals, w=fingers * w * 1e-9, l=l * 1e-9, ng=fingers)
     return canvas.prim(circuit)
