@@ -68,6 +68,7 @@ REACH = {"W": "top", "TAP": "bottom", "ISTARVE": "both", "VBP": "both", "VC": "b
          "VDD": "both", "VSS": "both"}
 
 # FOOTPRINT, nm
+CELL_PITCH = 9370             # memory cell
 WIDTH = 9040                  # the read driver's, so that stages at the 9.37 um pitch keep their space
 EDGE = -tech.NW_E             # left edge of the column, the well of a row's first ntap
 
