@@ -20,11 +20,11 @@ SIZES = {
     "MIP": (16000, 4),
     "MBN": (30000, 10),
     "MBP": (60000, 20),
-    "MDN": (500, 1),
-    "MDP": (1000, 1),
-    "MC": (2000, 1),
-    "MD1": (2000, 1),
-    "MD2": (2000, 1),
+    "MDN": (1000, 1),
+    "MDP": (2000, 1),
+    "MC": (3000, 1),
+    "MD1": (3000, 1),
+    "MD2": (3000, 1),
     "MT": (2000, 1),
     "MCH": (500, 1),
     "MGN": (1000, 1),
@@ -41,9 +41,9 @@ NETS = {
     "MIN": ("nmos", "BN", "TAP", "VSS", "VSS"),
     "MIP": ("pmos", "BN", "TAP", "VDD", "VDD"),
     "MBN": ("nmos", "B", "BN", "VSS", "VSS"),
-    "MBP": ("pmos", "B", "BN", "VH", "VDD"),
+    "MBP": ("pmos", "B", "BN", "VH", "VH"),
     "MDN": ("nmos", "MDB", "B", "VSS", "VSS"),
-    "MDP": ("pmos", "MDB", "B", "VDD", "VDD"),
+    "MDP": ("pmos", "MDB", "B", "VH", "VH"),
     "MC": ("nmos", "W", "VDD", "M1", "VSS"),
     "MD1": ("nmos", "M1", "BN", "M2", "VSS"),
     "MD2": ("nmos", "M2", "MDB", "VSS", "VSS"),
@@ -57,10 +57,10 @@ NETS = {
 
 # RISERS, nm
 # A, B and B_TOP share an x. A's riser stays in the inverter rows, B's runs from its drivers up
-# to MCB's bottom stripe, and B_TOP, the same net, from MCB's top stripe up to MGN, so no B
-# riser runs over MCB and each has VDD's riser beside it and ISTARVE's 1.2 um away. G, W and VC
-# land on MT and MCH. BN and TAP lie right of the multi-finger drivers, because a row puts no
-# gate column over a multi-finger device.
+# to MCB's bottom stripe, and B_TOP, the same net, from MCB's top stripe up to MDB's inverter
+# and MGN, so no B riser runs over MCB and each has VDD's riser beside it and ISTARVE's 1.2 um
+# away. G, W and VC land on MT and MCH. BN and TAP lie right of the multi-finger drivers,
+# because a row puts no gate column over a multi-finger device.
 RISERS = {"VSS": 200, "ISTARVE": 1400, "DIN": 2000, "A": 2600, "B": 2600, "B_TOP": 2600,
           "VDD": 3200, "VBP": 3800, "MDB": 4400, "DOUT": 5000, "G": 5600, "W": 6200, "VC": 6800,
           "BN": 7400, "TAP": 8000, "VH": 8600}
@@ -123,24 +123,29 @@ def chain_stage(library):
 
         # BOTTOM PLATE
         # MBP's twenty fingers are too wide for the pitch, so it is drawn in two rows of ten,
-        # which LVS takes as one device, the two being in parallel.
+        # which LVS takes as one device, the two being in parallel. Its wells are on VH, so that
+        # its source junction cannot conduct into VDD while VH is up first. The routing
+        # channels keep them 2.7 um from MIP's well on VDD, over the 1.8 um of NW.b1.
         for _ in range(2):
-            row = column.row(["B", "BN", "VH", "VDD"])
-            row.tie("VDD", "ntap")
+            row = column.row(["B", "BN", "VH"])
+            row.tie("VH", "ntap")
             _device(row, "MBP", pieces=2)
         row = column.row(["B", "BN", "VSS"])
         row.tie("VSS")
         _device(row, "MBN")
 
-        # MDB
-        row = column.row(["B", "MDB", "VDD", "VSS"])
-        row.tie("VSS")
-        _device(row, "MDN")
-        row.tie("VDD", "ntap")
-        _device(row, "MDP")
-
         # BOOST CAPACITOR, MT AND MCH
         column.cell(_boost(library))
+
+        # MDB
+        # MDP runs from VH, because B's rise would lift MDB past VDD on an inverter from VDD.
+        # MDN and MDP sit above MCB and take B from its top stripe, so that MDB's riser stays
+        # short and never runs the length of MCB between DOUT's and VBP's.
+        row = column.row(["B_TOP", "MDB", "VH", "VSS"])
+        row.tie("VSS")
+        _device(row, "MDN", {"B": "B_TOP"})
+        row.tie("VH", "ntap")
+        _device(row, "MDP", {"B": "B_TOP"})
 
         # W PULL-DOWN, G AND DOUT'S DUMMY LOAD
         # MDUM gives DOUT the gate load that MSN and MSP give A, so a pulse's two edges cross
