@@ -1,7 +1,7 @@
 gate overshoot of one chain device timed by ngspice's own crossings
-* The run of benches/chain_stress.sp, stopped once stage 1 has written. The device is MGN of
-* stage 0's write driver (gate s, source B), whose gate-to-source voltage passes 1.32 V twice
-* at the fast corners, when B is pulled below ground. tests/test_stress.py compares the time
+* The run of benches/chain_stress.sp, stopped once stage 1 has written. The device is MD1 of
+* stage 0's write-line pull-down (gate BN, source M2), whose gate-to-source voltage passes
+* 1.32 V twice at fast_cold, when M2 is kicked below ground as the pull-down opens and closes. tests/test_stress.py compares the time
 * over 1.32 V that the meas lines give with the device stress check's figure for the same
 * device, read from stress.raw:
 *   signoff sim signoff/sca_chain.toml overshoot --corner fast_cold --samples 0
@@ -33,10 +33,10 @@ xc7 inb x7 vc rdb w7 r vss sca_cell
 .ic v(x4)={x_clear} v(x5)={x_clear} v(x6)={x_clear} v(x7)={x_clear}
 
 .control
-save v(xchain.xxs0_xxd_g) v(xchain.xxs0_xxd_s) v(xchain.xxs0_xxd_b) v(vss)
+save v(xchain.xxs0_bn) v(xchain.xxs0_m2) v(vss)
 tran 5p 6n
 write stress.raw
-let vgs = v(xchain.xxs0_xxd_s) - v(xchain.xxs0_xxd_b)
+let vgs = v(xchain.xxs0_bn) - v(xchain.xxs0_m2)
 meas tran up_first when vgs=1.32 rise=1
 meas tran down_first when vgs=1.32 fall=1
 meas tran up_second when vgs=1.32 rise=2

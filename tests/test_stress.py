@@ -423,7 +423,7 @@ def test_rating_is_the_kits(tmp_path):
 # SECOND ROUTE
 # ngspice's own crossings of one chain device's gate-to-source voltage against the check's
 # excursions of that device, on the extracted chain at fast_cold.
-GATE, SOURCE = "xchain.xxs0_xxd_s", "xchain.xxs0_xxd_b"
+GATE, SOURCE = "xchain.xxs0_bn", "xchain.xxs0_m2"
 
 
 @pytest.fixture(scope="module")

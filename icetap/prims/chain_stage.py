@@ -14,8 +14,8 @@ PORTS = ["DIN", "DOUT", "W", "TAP", "ISTARVE", "VBP", "VC", "VH", "VDD", "VSS"]
 
 # SIZES, nm: total width and fingers, at the minimum length but for MCB
 SIZES = {
-    "MSN": (2000, 1),
-    "MSP": (4000, 1),
+    "MSN": (4000, 1),
+    "MSP": (8000, 1),
     "MIN": (8000, 4),
     "MIP": (16000, 4),
     "MBN": (30000, 10),
@@ -30,7 +30,7 @@ SIZES = {
     "MGN": (1000, 1),
     "MGU": (500, 1),
     "MCB": (360000, 36),
-    "MDUM": (6000, 2),
+    "MDUM": (12000, 2),
 }
 BOOST_L = 1000                # MCB
 

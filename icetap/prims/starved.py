@@ -1,10 +1,10 @@
 from icetap.prims.row import Row
 
 # SIZES, nm
-SWITCH_N = 1500
-SWITCH_P = 3000
-STARVE_N = 6000
-STARVE_P = 12000
+SWITCH_N = 3000
+SWITCH_P = 6000
+STARVE_N = 8000
+STARVE_P = 16000
 STARVE_L = 500
 
 

@@ -51,9 +51,9 @@ def head(library):
         for a, y in delay:
             row.nmos(y, a, "VSS", "VSS", 500)
         for a, b, y in nors:
-            row.nmos(y, a, "VSS", "VSS", 500)
-            row.nmos(y, b, "VSS", "VSS", 500)
-        row.nmos("go_b", "run", "VSS", "VSS", 1000)
+            row.nmos(y, a, "VSS", "VSS", 1500)
+            row.nmos(y, b, "VSS", "VSS", 1500)
+        row.nmos("go_b", "run", "VSS", "VSS", 2000)
         row.nmos("e_load", "e", "VSS", "VSS", 500)
         # A weak leak to ground gives the run latch one state at power-up, so the chain starts
         # idle; the latch's own pull-up holds a set latch against it.
@@ -63,9 +63,9 @@ def head(library):
         for a, y in delay:
             row.pmos(y, a, "VDD", "VDD", 1000)
         for a, b, y in nors:
-            row.pmos(f"{y}_m", a, "VDD", "VDD", 2000)
-            row.pmos(y, b, f"{y}_m", "VDD", 2000)
-        row.pmos("go_b", "run", "VDD", "VDD", 2000)
+            row.pmos(f"{y}_m", a, "VDD", "VDD", 4000)
+            row.pmos(y, b, f"{y}_m", "VDD", 4000)
+        row.pmos("go_b", "run", "VDD", "VDD", 4000)
         row.pmos("e_load", "e", "VDD", "VDD", 1000)
         row.tie("VDD", "ntap")
         bias = {"VBN": "ISTARVE", "VBP": "VBP", "VDD": "VDD", "VSS": "VSS"}
