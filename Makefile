@@ -34,7 +34,7 @@ tools:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make: no IHP SG13G2 kit under PDK_ROOT ('$(PDK_ROOT)')" >&2; exit 1; }
 
 # LAYOUTS AND NETLISTS
-PRIMS = test_nmos_nf3 test_pmos_nf2 test_ring test_cmim_20f test_cmim_row4 test_starved_inv test_mirror test_write_driver test_tgate test_read_driver test_sin_switch test_chain_stage
+PRIMS = test_nmos_nf3 test_pmos_nf2 test_ring test_cmim_20f test_cmim_row4 test_starved_inv test_mirror test_tgate test_read_driver test_sin_switch test_chain_stage
 
 cell: build/cell/sca_cell.gds $(PRIMS:%=build/prims/%.gds)
 

@@ -6,7 +6,7 @@ from icetap.prims import Canvas
 from icetap.prims.cmim import cmim_row, cmim_unit
 from icetap.prims.mos import nmos, pmos
 from icetap.prims.tie import TIE, guard_ring, ntap, ptap
-from icetap.prims.boost import read_driver, write_driver
+from icetap.prims.boost import read_driver
 from icetap.prims.chain_stage import chain_stage
 from icetap.prims.mirror import mirror
 from icetap.prims.sin import sin_switch
@@ -99,10 +99,6 @@ def bias_mirror(library):
     return _wrapped(library, "test_mirror", mirror(library))
 
 
-def driver(library):
-    return _wrapped(library, "test_write_driver", write_driver(library))
-
-
 def transmission_gate(library):
     return _wrapped(library, "test_tgate", tgate(library, 2000, 4000))
 
@@ -123,5 +119,5 @@ def write_chain_stage(library):
     return _wrapped(library, "test_chain_stage", chain_stage(library), metals=("Metal4", "Metal5"))
 
 
-TEST_CELLS += [starved, bias_mirror, driver, transmission_gate, read_line_driver, input_switch,
+TEST_CELLS += [starved, bias_mirror, transmission_gate, read_line_driver, input_switch,
                write_chain_stage]

@@ -12,7 +12,7 @@ layers, with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim` at 1.2 V. A calibrati
 
 | block | state |
 |---|---|
-| primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack, starved inverter, bias mirror, bootstrapped write-line driver, transmission gate, bootstrapped input switch, write-chain stage one cell pitch wide (`prims.chain_stage`) |
+| primitives | nmos and pmos with fingers, MIM unit, substrate and NWell ties, guard ring, via stack, starved inverter, bias mirror, transmission gate, bootstrapped input switch, write-chain stage one cell pitch wide (`prims.chain_stage`) |
 | memory cell `sca_cell` | drawn, DRC and LVS clean, signed off with its own rows |
 | write chain `sca_chain8` | eight chain stages side by side at the cell pitch, with the head, mirror and WEND buffer under them, DRC and LVS clean, own rows in `signoff/sca_chain.toml` |
 | write path | eight memory cells written by the chain, pedestal rows and the input-plate fault in `signoff/sca_write.toml`, signed off |
