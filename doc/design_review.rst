@@ -13,7 +13,8 @@ are the design review of the read end of the capacitor row (plan step 4), and ro
 by the read testbench on the extracted row. Rows 39 to 42 are findings 26 to 29 of *Design
 review of the channel plan* (budgets), with the testbench economy that answers them. Rows 43
 to 49 are the design review of the input switch Sin and its refresh (plan step 5a). Rows 50
-to 56 are the design review of the lean write drive (plan step 5b).
+to 56 are the design review of the lean write drive (plan step 5b), and row 57 was found by
+the pedestal testbench on the extracted lean chain.
 
 Where a test does not exist yet, the row names the step of the plan's order of work that adds
 it. Figures in rows 1 to 15 are the hand calculations and single-device runs behind the
@@ -254,7 +255,9 @@ Findings
        istarve_min and fails interval_slowest at every corner.
      - high
      - The interval rows are judged on the extracted chain only, and the channel note says
-       that the mirror ratio is chosen again whenever the stage layout changes.
+       that the mirror ratio is chosen again whenever the stage layout changes. The lean
+       stage at the cell pitch was sized again on its extracted chain: starved switches of
+       3 and 6 µm, starving devices of 8 and 16 µm, mirror ratio 24.
      - Rows ``interval_fastest`` and ``interval_slowest`` on the extracted chain,
        ``tests/test_sizing.py`` (hand calculation with the extracted wiring).
    * - 25
@@ -299,8 +302,8 @@ Findings
        rating of the *SG13G2 Process Specification* (sections 2.1 and 2.2). The class limits
        stay. Under this rule typ and the slow corners pass. The fast corners still fail,
        because the head's edge delay line holds 1.39 V for longer than 100 ps (edges of about
-       170 ps, pushed past the rail through the drivers' gate-drain capacitance); the folded
-       chain redraws it. Every peak is under 1.65 V.
+       170 ps, pushed past the rail through the drivers' gate-drain capacitance), and 1.37 V
+       in the lean chain, whose head keeps that line. Every peak is under 1.65 V.
      - ``icetap/stress.py`` with ``tests/test_stress.py`` (101 and 99 ps at 1.33 V, 10 ps
        spikes to 1.66 and 1.64 V, unequal devices in both orders, two 60 ps excursions with a
        dip, an excursion open at the end of the run, broken raw files). Rows
@@ -313,10 +316,13 @@ Findings
        the boost capacitor's charge. Scaled from the extracted cell, the cell pole at
        slow_hot falls from 1401 MHz towards 1.28 GHz, under the cell's 1.3 GHz target.
      - medium
-     - Open. The pedestal bench drives W from the drawn driver (1.59 to 1.63 V there), and the
-       bandwidth bench must do the same in step 5. The level must be recovered (a larger
-       boost capacitor, less load on W) or the switch widened.
-     - Row ``write_high`` (``icetap`` pending row until it is met).
+     - Open. The lean drive (``doc/write_drive.md``) keeps its boost capacitor's channel
+       inverted and gives 1.677 to 1.679 V in the schematic and 1.670 to 1.672 V on the
+       extracted chain, against 1.68 V. The pedestal bench drives W from the drawn chain, and
+       the bandwidth bench must do the same in step 5. A wider write switch stays as the last
+       lever.
+     - Row ``write_high`` (``sca_chain:spec:write_high`` in ``signoff/pending`` until it is
+       met).
    * - 31
      - Switching stages disturb the shared bias lines, so the intervals grow along the chain
        (3.1 % DTNL with no mismatch at the fast corners in the first chain).
@@ -553,8 +559,24 @@ Findings
      - A pass is followed by a hold and a read of at least microseconds. ``doc/channel.md``
        gives 100 ns as the least time between passes, for the ring mode of later work.
      - Stated in ``doc/channel.md`` (Write chain).
+   * - 57
+     - The pedestal spread of eight cells written by the extracted lean chain is 2.31 to
+       5.85 mV against 2 mV (1.04 to 1.86 mV with the first chain). The lean write lines rise
+       in 190 to 250 ps and stay up for 2.4 to 2.9 intervals, so later cells switch on and
+       kick INB by an input-dependent charge shortly before a cell samples. The last cell,
+       which no later cell kicks, still shows 0.80 to 3.96 mV, so the cause is not
+       established. With 50 Ω for Sin and INB in place of the bench's 150 Ω fast_hot still
+       gives 3.74 mV.
+     - high
+     - Open. The cause is to be found on the pedestal testbench (each cell's pedestal
+       against the input, with and without the later cells) before the window, the write
+       line's edges or the clear level are changed, and the channel's bandwidth and
+       pedestal rows are then judged together.
+     - Row ``pedestal_spread`` of ``signoff/sca_write.toml`` (``sca_write:spec:pedestal_spread``
+       in ``signoff/pending``).
 
-Rows 50 to 56 come from the design review of the lean write drive (plan step 5b). That review
+Rows 50 to 56 come from the design review of the lean write drive (plan step 5b), and row 57
+from the pedestal testbench run on the extracted lean chain. That review
 had the plan, the issue's requirements and the schematic of candidate P (``study/write_drive.spice``
 at the version with candidates P and Q), and ran ngspice on the schematic at the five corners,
 VH 1.05 V and loads and ramps of its own (``study/review/write_drive``, with its commands in

@@ -202,37 +202,53 @@ The 64-cell channel does not exist yet, so `signoff/sca64.toml` has not been run
 
 ## Write chain, signoff/sca_chain.toml
 
-`signoff run signoff/sca_chain.toml` on this 8-core machine took 6 min 18 s, of which the
-spec check (five corners, ten mismatch samples at typ) took 376 s and the mirror fault about
-3 min more when it runs (a figure from the run before, 191 s). The user time of the whole
-run was 45 core-minutes, so a 2-core machine needs about 25 minutes for it. With the later
-40 ps print step at the slow end it took 18 min 11 s on two cores (spec 770 s, fault 321 s,
-in the two-core CI run of commit c8937e8). One run of `benches/chain.sp` (extraction included,
-both bias ends) took 2 to 4 minutes on one core before the split of section Testbench steps.
-
-DRC and LVS are clean on `sca_chain8`, the three primitive test cells and the memory cell
-used as the load. The run ends SIGNOFF FAIL while a row is missed that `signoff/pending`
-does not list, and SIGNOFF OPEN once every missed row is listed there.
+The chain is the lean chain of `doc/write_drive.md`: eight stages of `prims.chain_stage` (25
+MOS devices each) at the cell pitch, 252 MOS devices with the head, mirror and WEND buffer.
+DRC and LVS are clean on `sca_chain8`, `test_chain_stage`, the starved inverter and mirror
+test cells and the memory cell used as the load, and the mirror fault is caught. The figures
+below are from `signoff run signoff/sca_chain.toml -j 6` on this machine (spec 190 s, the
+mirror fault 56 s), which ended SIGNOFF FAIL only on four pending rows whose figures now
+pass; they were removed and the run repeated.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| interval at istarve_max | at most 0.5 ns | 0.332 | 0.458 | 0.482 | 0.255 | 0.275 |
-| interval at istarve_min | at least 1.0 ns | 1.132 | 1.250 | 1.194 | 1.244 | 1.343 |
-| write-line high level, lowest line | at least 1.65 V | 1.624 | 1.601 | 1.621 | 1.626 | 1.645 |
-| write-line high level, highest line | at most 1.70 V | 1.626 | 1.603 | 1.623 | 1.630 | 1.650 |
-| write-line fall, 90 % to 10 % | at most 300 ps | 249 | 377 | 391 | 166 | 195 |
-| write-line rise, 10 % to 90 % (printed only) | | 962 ps | 1243 ps | 1214 ps | 748 ps | 728 ps |
-| window, rise to fall of W3 at half swing (printed only) | | 2.20 ns | 3.12 ns | 3.33 ns | 1.62 ns | 1.77 ns |
-| oxide, held longer than 100 ps | at most 1.32 V | 1.294 | 1.210 | 1.185 | 1.387 | 1.378 |
-| channel, held longer than 100 ps | at most 1.32 V | 1.285 | 1.210 | 1.185 | 1.382 | 1.378 |
-| junction, held longer than 100 ps | at most 2.64 V | 1.593 | 1.563 | 1.589 | 1.597 | 1.621 |
-| oxide, peak | at most 1.65 V | 1.327 | 1.295 | 1.294 | 1.447 | 1.431 |
-| channel, peak | at most 1.65 V | 1.325 | 1.240 | 1.206 | 1.443 | 1.426 |
-| junction, peak (printed only) | | 1.626 | 1.603 | 1.623 | 1.630 | 1.650 |
+| interval at istarve_max | at most 0.5 ns | 0.309 | 0.408 | 0.441 | 0.243 | 0.265 |
+| interval at istarve_min | at least 1.0 ns | 1.066 | 1.126 | 1.105 | 1.220 | 1.355 |
+| write-line high level, lowest line | at least 1.68 V | 1.671 | 1.672 | 1.670 | 1.671 | 1.671 |
+| write-line high level, highest line | at most 1.70 V | 1.675 | 1.674 | 1.673 | 1.675 | 1.675 |
+| write-line fall, 90 % to 10 % | at most 300 ps | 174 | 249 | 253 | 128 | 136 |
+| write-line rise, 10 % to 90 % | at most 300 ps | 216 | 223 | 250 | 193 | 190 |
+| window, intervals above half swing | at most 3 | 2.55 | 2.87 | 2.79 | 2.41 | 2.40 |
+| oxide, held longer than 100 ps | at most 1.32 V | 1.303 | 1.209 | 1.183 | 1.366 | 1.364 |
+| channel, held longer than 100 ps | at most 1.32 V | 1.288 | 1.264 | 1.183 | 1.366 | 1.364 |
+| junction, held longer than 100 ps | at most 2.64 V | 1.674 | 1.675 | 1.673 | 1.673 | 1.673 |
+| oxide, peak | at most 1.65 V | 1.325 | 1.296 | 1.296 | 1.436 | 1.418 |
+| channel, peak | at most 1.65 V | 1.323 | 1.298 | 1.203 | 1.436 | 1.418 |
+
+A line's high level is now read midway between its half-swing crossings, and its peak, a bump
+of B through its driver's gate-drain capacitance as the fall begins, is printed apart. The
+high level misses 1.68 V by 8 to 10 mV. About 31 fF of the 43 fF that the extraction puts
+from each T to VSS scale with the boost capacitor's gate area at the extraction's poly area
+capacitance, which the device model holds already; the schematic gives 1.677 to 1.679 V. The
+held stress at the fast corners is the head's edge delay line (nodes a5 to a9), as in the
+first chain. DTNL over ten mismatch samples at typ is 3.17 to 5.29 % (stretch row, 3 %),
+against 3.4 to 11.1 % for the first chain.
+
+The stage sizes and the mirror ratio were chosen on the extracted chain with `signoff sim
+signoff/sca_chain.toml chain chain_stress --samples 0` at five corners. With the study's
+starved inverters (switches 1.5 and 3 um, starving devices 6 and 12 um) and ratio 14 the
+interval at istarve_max was 0.52 ns at slow_hot, and switches of 3 and 6 um brought it to
+0.42 ns but the window to 4.05 at slow_cold. A stronger TAP inverter (4 and 8 um, with a 12 um
+dummy gate on DOUT) and a faster latch in the head brought the window to 2.78, and starving
+devices of 8 and 16 um let the mirror reach a ratio of 24 (the mirror's diode must stay
+above 0.3 um), which centres the interval at 0.44 ns at slow_hot. A tap at stage 0 gave
+windows of 2.3 to 3.0, but the pulse died at istarve_min at every corner. With the mirror
+ratio halved the chain misses interval_fastest, as the fault requires.
 
 ### Testbench steps
 
-The chain has two testbenches. `benches/chain_stress.sp` runs the pass at istarve_max once a
+These steps were chosen and compared on the first chain, whose stage held 46 devices. The
+chain has two testbenches. `benches/chain_stress.sp` runs the pass at istarve_max once a
 corner at a 5 ps step with every node kept, for the device stress check and for the write
 lines' high level, rise, fall and window. `benches/chain.sp` runs both bias ends at a step of
 50 ps at most and keeps the eight write lines alone, for the intervals and DTNL, and is the
@@ -266,59 +282,32 @@ alone.
 
 The stress rows judge an excursion over a class limit only once it lasts longer than 100 ps,
 and every peak against the kit's 1.65 V thin-oxide rating (`doc/channel.md`, Device stress).
-The figures in the table above come from `signoff run signoff/sca_chain.toml` with this check,
-on the chain layout and netlist of commit 1241ed7. It ended SIGNOFF OPEN with the mirror fault
-caught (5 min wall on this 8-core machine, spec 202 s, fault 95 s). The devices that set them, with their extracted names and terminals
-(drain, gate, source, body, under `xchain.`):
-
-| corner | class | held | device | peak | device |
-|---|---|---|---|---|---|
-| typ | oxide | 1.294 | x350 (nmos xxh_a9 xxh_a8 vss vss), gate to drain | 1.327 | x15 (pmos xxs0_xxd_s xxs0_xxd_md0 vdd vdd), gate to drain |
-| typ | channel | 1.285 | x384 (nmos xxh_a1 xxh_r vss vss) | 1.325 | x384 |
-| typ | junction | 1.593 | x118 (nmos w0 vdd xxs0_xxd_m vss), drain to body | 1.626 | x109 (nmos vdd xxs1_xxd_s w1 vss), source to body |
-| slow_cold | oxide | 1.210 | x213 (nmos xxh_a2 xxh_a1 vss vss), gate to source | 1.295 | write switch of cell 6, gate to body |
-| slow_cold | channel | 1.210 | x384 | 1.240 | x384 |
-| slow_cold | junction | 1.563 | x109, source to body | 1.603 | x85 (nmos vdd xxs2_xxd_s w2 vss), source to body |
-| slow_hot | oxide | 1.185 | x213, gate to source | 1.294 | write switch of cell 1, gate to body |
-| slow_hot | channel | 1.185 | x384 | 1.206 | x384 |
-| slow_hot | junction | 1.589 | x109, source to body | 1.623 | x109, source to body |
-| fast_cold | oxide | 1.387 | x113 (pmos xxh_e xxh_a9 xxh_e_m vdd), gate to drain | 1.447 | x206 (pmos xxs5_xxd_s xxs5_xxd_md0 vdd vdd), gate to drain |
-| fast_cold | channel | 1.382 | x350 | 1.443 | x384 |
-| fast_cold | junction | 1.597 | x109, source to body | 1.630 | x85, source to body |
-| fast_hot | oxide | 1.378 | x113, gate to drain | 1.431 | x15, gate to drain |
-| fast_hot | channel | 1.378 | x350 | 1.426 | x384 |
-| fast_hot | junction | 1.621 | x109, source to body | 1.650 | x109, source to body |
-
-Typ and the slow corners now pass every stress row. At the fast corners the head's edge delay
-line (nodes a1 to a9) still holds 1.35 to 1.39 V for longer than 100 ps. Its minimum inverters
-drive long row wiring, so their edges take about 170 ps from 10 to 90 % at fast_cold, and
-while an inverter's input moves, its output is pushed 30 to 70 mV past the rail through the
-gate-drain capacitance. Every peak stays under 1.65 V, so the peak rows pass at every corner.
-The printed `over_oxide_ps` of about 11 ns at fast_cold is the tail of logic nodes that settle
-back to VDD = 1.32 V from above. It is a few microvolts over 1.32 V at the end of the run
-(1.320002 V), so it never sets the held figure.
+On the lean chain typ and the slow corners pass every stress row. At the fast corners the
+held figures are set by node a6 of the head's edge delay line, which sits above VDD for
+longer than 100 ps: x762 (nmos, gate xxh_a6, drain on VSS) gate to drain and x531 (nmos,
+source xxh_a6, drain on VSS) drain to source, at fast_cold and fast_hot, as extracted under
+`xchain.`. Its inverters of 0.5 and 1 um drive row wiring, so
+their edges are slow and their outputs are pushed past the rails while their inputs move.
+Inverters of 2 and 4 um there gave 1.437 V at fast_cold on the NOR that ends the edge pulse
+and 1.320 V at typ, so they stay. Every peak is under 1.65 V.
 
 Second route to the excursion time: `signoff sim signoff/sca_chain.toml overshoot --corner
 fast_cold --samples 0` (`study/stress_overshoot.sp`) times the gate-to-source voltage of
-stage 0's MGN (gate s, source B of the write driver) with ngspice's own `meas ... when`
-crossings of 1.32 V. It gives 74.60 ps and 70.96 ps for the two excursions, and the check's
-`device_excursions` on the same run gives the same to within 0.01 ps
-(`tests/test_stress.py::test_excursion_time_matches_ngspice`, tolerance 2 %; the doubled and
-halved figures fail it). The run takes about 30 s with extraction.
-
-The interval_centred target (0.35 to 0.45 ns at the slow corners) is missed by 8 and 32 ps.
-The largest write-switch gate-to-node voltage, read from the same runs' `stress.raw`, is 0.95 V
-at fast_hot for the cells whose node starts at 0.1 V, so the fast rise keeps the write switch
-well inside the stress rule. With mismatch (ten samples at typ) the interval at istarve_min
-ranges from 1.018 to 1.293 ns and DTNL from 3.4 to 11.1 % against the 3 % stretch row.
-
-The slow end of `benches/chain.sp` now prints every 40 ps instead of every 10 ps, which
-left ngspice's step control free there. `signoff run signoff/sca_chain.toml` on cores 2 to 7
-then took 7 min 3 s wall and 33 core-minutes (spec 296 s, mirror fault 126 s), against 45
-core-minutes before. The figures moved by at most the last printed digit: the interval at
-istarve_min is 1.133 to 1.343 ns and DTNL 3.42 to 11.08 % over the ten samples.
+stage 0's MD1 (gate BN, source M2 of the write-line pull-down) with ngspice's own `meas ...
+when` crossings of 1.32 V. It gives 57.66 ps and 88.75 ps for the two excursions on the lean
+chain, and `tests/test_stress.py::test_excursion_time_matches_ngspice` compares them with the
+check's `device_excursions` on the same run (tolerance 2 %; the doubled and halved figures
+fail it). On the first chain the device was MGN of the write driver (74.60 and 70.96 ps).
 
 ## Write path, signoff/sca_write.toml
+
+With the lean chain writing the cells, `signoff run signoff/sca_write.toml -j 5` gave a
+pedestal spread of 4.88 (typ), 2.31 (slow_cold), 3.13 (slow_hot), 4.96 (fast_cold) and
+5.85 mV (fast_hot) against 2 mV, and pedestal_sigma 0.044 to 0.061 mV (met). The spread of
+the last cell, which no later cell kicks, is 0.80 to 3.96 mV, so the kicks of later cells
+are not the whole cause, which is not established yet. The row and the input-plate
+fault, which can catch nothing while the row fails, are in `signoff/pending` (design review
+row 57). The figures below are those of the first chain.
 
 The configuration signs off the memory cell with its real write driver. Eight extracted
 memory cells share one input bus and are written by the extracted eight-stage chain, as the

@@ -100,3 +100,22 @@ restores them slowly. Peaks are at most 1.387 V, on the starved inverters' switc
 
 Each rising line draws 0.155 to 0.176 pC from VH in peaks of 1.6 to 3.2 mA (design review
 row 55), so the channel needs its own decoupling on VH.
+
+## Layout and the extracted chain
+
+`prims.chain_stage` draws R as one column 9.035 um wide and 148.4 um tall (1,422 um2 by
+signoff's area of the test cell `test_chain_stage`), against the 560 um2 aimed at. MCB is
+drawn as 43 gates of 8.37 um by 1 um across the column between two substrate tie rows, about
+70 um of the height; MT and MCH sit in a well of 2.9 by 2.6 um on T. B's pull-up and the MDB
+inverter have their wells on VH. The first layout of the column, with Q's capacitor in a well
+on T of 7.6 um by 56 um, was 133 um tall.
+
+On the extracted eight-stage chain the starved inverters needed more drive than the
+schematic's. With switches of 1.5 and 3 um the interval at istarve_max was 0.52 ns at
+slow_hot, and with the first stage layout, whose MDB riser ran the column's length beside
+DOUT and VBP (16 fF from MDB to DOUT), the pulse died after stage 4 at istarve_min at four
+corners. The chain now uses switches of 3 and 6 um, starving devices of 8 and 16 um, a TAP
+inverter of 4 and 8 um with a 12 um dummy gate on DOUT, and a mirror ratio of 24. Its rows
+and figures are in `doc/signoff_notes.md` (Write chain). The write line reaches 1.670 to
+1.672 V there, about 8 mV under the schematic, most of which the extraction's count of poly
+area capacitance under MCB's gate accounts for.
