@@ -4,11 +4,11 @@ from icetap import tech
 from icetap.netlist import Circuit
 from icetap.prims import Canvas
 from icetap.prims.column import Column
-from icetap.prims.mos import nmos_cap, pmos
+from icetap.prims.mos import END_DIFFUSION, nmos_cap, pmos
 from icetap.prims.row import CAP, HALF, TRACK
 from icetap.prims.starved import STARVE_L, STARVE_N, STARVE_P, SWITCH_N, SWITCH_P, starved_inv
 from icetap.prims.tie import TIE, ntap, ptap
-from icetap.prims.via import via_stack
+from icetap.prims.via import PAD, via_stack
 
 PORTS = ["DIN", "DOUT", "W", "TAP", "ISTARVE", "VBP", "VC", "VH", "VDD", "VSS"]
 
@@ -16,10 +16,10 @@ PORTS = ["DIN", "DOUT", "W", "TAP", "ISTARVE", "VBP", "VC", "VH", "VDD", "VSS"]
 SIZES = {
     "MSN": (4000, 1),
     "MSP": (8000, 1),
-    "MIN": (8000, 4),
-    "MIP": (16000, 4),
-    "MBN": (30000, 10),
-    "MBP": (60000, 20),
+    "MIN": (8000, 1),
+    "MIP": (16000, 2),
+    "MBN": (30000, 3),
+    "MBP": (60000, 5),
     "MDN": (1000, 1),
     "MDP": (2000, 1),
     "MC": (3000, 1),
@@ -29,8 +29,8 @@ SIZES = {
     "MCH": (500, 1),
     "MGN": (1000, 1),
     "MGU": (500, 1),
-    "MCB": (360000, 36),
-    "MDUM": (12000, 2),
+    "MCB": (360000, 5),
+    "MDUM": (12000, 1),
 }
 BOOST_L = 1000                # MCB
 
@@ -57,9 +57,9 @@ NETS = {
 
 # RISERS, nm
 # A, B and B_TOP share an x. A's riser stays in the inverter rows, B's runs from its drivers up
-# to MCB's bottom stripe, and B_TOP, the same net, from MCB's top stripe up to MDB's inverter
-# and MGN, so no B riser runs over MCB and each has VDD's riser beside it and ISTARVE's 1.2 um
-# away. G, W and VC land on MT and MCH. BN and TAP lie right of the multi-finger drivers,
+# to MCB's bottom strap, and B_TOP, the same net, from the top of an MCB stripe up to MDB's
+# inverter and MGN, so no B riser runs over MCB and each has VDD's riser beside it and
+# ISTARVE's 1.2 um away. G, W and VC land on MT and MCH. BN and TAP lie right of the multi-finger drivers,
 # because a row puts no gate column over a multi-finger device.
 RISERS = {"VSS": 200, "ISTARVE": 1400, "DIN": 2000, "A": 2600, "B": 2600, "B_TOP": 2600,
           "VDD": 3200, "VBP": 3800, "MDB": 4400, "DOUT": 5000, "G": 5600, "W": 6200, "VC": 6800,
@@ -73,16 +73,16 @@ WIDTH = 9040                  # the read driver's, so that stages at the 9.37 um
 EDGE = -tech.NW_E             # left edge of the column, the well of a row's first ntap
 
 # BOOST CAPACITOR
-# MCB is drawn turned, its gates along x across the column, as more gates than its SPICE
-# fingers of the same total width to the grid. Two substrate tie rows split it so that no N+
-# diffusion lies over 20 um from a tie (LU.b), and the outer parts, with a tie on one side
-# only, are the shorter.
+# MCB's gates run along y, side by side across the column, each as tall as the block, so that
+# the extracted netlist holds one instance a gate and few of them. One substrate tie strip runs
+# the height of the block at the left edge, which keeps all of its N+ diffusion within 8 um of
+# a tie (LU.b at 20 um).
+# Each gate is contacted at its top end only, so about 72 squares of poly lie in series with
+# each fifth of the capacitor; the C-only extraction does not show that resistance.
 # Note that the extraction counts poly area capacitance under MCB's gates as well, about 31 fF
 # from T to VSS that the device model already holds as gate capacitance.
-BOOST_PARTS = (12, 19, 12)    # gates, bottom to top
-BOOST_GATES = sum(BOOST_PARTS)
-BOOST_GATE_W = tech.snap(SIZES["MCB"][0] / BOOST_GATES)
-TIE_SPACE = tech.PSD_C1 + tech.PSD_D      # tie row to MCB's diffusion
+BOOST_GATE_W = SIZES["MCB"][0] // SIZES["MCB"][1]
+BOOST_STRIPE = END_DIFFUSION + BOOST_L + tech.CNT_F + tech.CNT_A // 2     # x of MCB's second stripe
 
 
 def chain_stage(library):
@@ -121,40 +121,39 @@ def chain_stage(library):
         row.tie("VDD", "ntap")
         _device(row, "MIP")
 
-        # BOTTOM PLATE
-        # MBP's twenty fingers are too wide for the pitch, so it is drawn in two rows of ten,
-        # which LVS takes as one device, the two being in parallel. Its wells are on VH, so that
-        # its source junction cannot conduct into VDD while VH is up first. The routing
-        # channels keep them 2.7 um from MIP's well on VDD, over the 1.8 um of NW.b1.
-        for _ in range(2):
-            row = column.row(["B", "BN", "VH"])
-            row.tie("VH", "ntap")
-            _device(row, "MBP", pieces=2)
-        row = column.row(["B", "BN", "VSS"])
+        # BOTTOM PLATE AND DOUT'S DUMMY LOAD
+        # MBP's well is on VH, so that its source junction cannot conduct into VDD while VH is
+        # up first. The routing channels keep it 2.7 um from MIP's well on VDD, over the 1.8 um
+        # of NW.b1.
+        # MDUM gives DOUT the gate load that MSN and MSP give A, so a pulse's two edges cross
+        # the stage in equal times and its width holds along the chain. It sits under MCB, so
+        # that DOUT's riser ends below the capacitor.
+        row = column.row(["B", "BN", "VH"])
+        row.tie("VH", "ntap")
+        _device(row, "MBP")
+        row = column.row(["B", "BN", "DOUT", "VSS"])
         row.tie("VSS")
         _device(row, "MBN")
+        _device(row, "MDUM")
 
         # BOOST CAPACITOR, MT AND MCH
         column.cell(_boost(library))
 
         # MDB
         # MDP runs from VH, because B's rise would lift MDB past VDD on an inverter from VDD.
-        # MDN and MDP sit above MCB and take B from its top stripe, so that MDB's riser stays
-        # short and never runs the length of MCB between DOUT's and VBP's.
+        # MDN and MDP sit above MCB and take B from the top of its stripe, so that MDB's riser
+        # stays short and never runs the length of MCB between DOUT's and VBP's.
         row = column.row(["B_TOP", "MDB", "VH", "VSS"])
         row.tie("VSS")
         _device(row, "MDN", {"B": "B_TOP"})
         row.tie("VH", "ntap")
         _device(row, "MDP", {"B": "B_TOP"})
 
-        # W PULL-DOWN, G AND DOUT'S DUMMY LOAD
-        # MDUM gives DOUT the gate load that MSN and MSP give A, so a pulse's two edges cross
-        # the stage in equal times and its width holds along the chain. MGN takes B from MCB's
-        # top stripe, on a riser of its own, so that G stays beside MT and never runs down past
-        # DOUT's riser.
-        row = column.row(["W", "VDD", "MDB", "BN", "G", "TAP", "B_TOP", "DOUT", "VSS"])
+        # W PULL-DOWN AND G
+        # MGN takes B from MCB's top end, on a riser of its own, so that G stays beside MT and
+        # never runs down the column.
+        row = column.row(["W", "VDD", "MDB", "BN", "G", "TAP", "B_TOP", "VSS"])
         row.tie("VSS")
-        _device(row, "MDUM")
         for device in ("MD1", "MD2", "MC"):
             _device(row, device)
         _device(row, "MGN", {"B": "B_TOP"})
@@ -184,15 +183,15 @@ def chain_stage(library):
     return library.once("chain_stage", draw)
 
 
-def _device(row, name, rename=None, pieces=1):
+def _device(row, name, rename=None):
     kind, *nets = NETS[name]
     drain, gate, source, body = (rename.get(net, net) if rename else net for net in nets)
     w, fingers = SIZES[name]
-    if w % (fingers * tech.GRID) or fingers % pieces:
-        raise ValueError(f"chain_stage: {name} of {w} nm in {fingers} fingers cannot be drawn as "
-                         f"{pieces} equal parts of equal fingers on the grid")
+    if w % (fingers * tech.GRID):
+        raise ValueError(f"chain_stage: {name} of {w} nm cannot be drawn as {fingers} equal "
+                         f"fingers on the grid")
     draw = row.nmos if kind == "nmos" else row.pmos
-    draw(drain, gate, source, body, w // fingers, fingers=fingers // pieces, name=name)
+    draw(drain, gate, source, body, w // fingers, fingers=fingers, name=name)
 
 
 def _schematic(library, name):
@@ -211,42 +210,35 @@ def _schematic(library, name):
 
 # BOOST CAPACITOR
 def _boost(library):
-    """MCB in three parts between two substrate tie rows, with MT and MCH over it in a small
-    NWell on T. B's strap runs up the left side and T's gate bar up the right. The ports are
-    Metal3 pads on their risers, B and B_TOP on MCB's outer stripes, G, W and VC on MT and MCH,
-    and VSS on the tie rows. T stays inside."""
+    """MCB with its substrate tie strip on the left, and MT and MCH over it in a small NWell on
+    T. B's strap runs along the bottom and T's gate bar along the top. The ports are Metal3
+    pads on their risers: B on the strap, B_TOP at the top of a B stripe, G, W and VC on MT
+    and MCH, and VSS on the tie strip. T stays inside."""
 
     def draw(name):
         canvas = Canvas(library, name)
-        parts, pads, y = [], {"VSS": []}, 0
-        for number, gates in enumerate(BOOST_PARTS):
-            if number:
-                pads["VSS"].append(_tie_row(library, canvas, parts[-1], y + TIE_SPACE))
-                y += 2 * TIE_SPACE + TIE
-            plate = nmos_cap(library, BOOST_GATE_W, BOOST_L, gates)
-            x = EDGE - plate.bbox().bottom
-            turn = db.Trans(1, True, x, y)        # x and y swap: strap left, gate bar right
-            ports = {p.name: p.box for p in canvas.place(plate, x, y, mirror=True, rotation=1)}
-            ports["Activ"] = _activ(library, plate).transformed(turn)
-            parts.append(ports)
-            y = ports["Activ"].top
+        plate = nmos_cap(library, BOOST_GATE_W, BOOST_L, SIZES["MCB"][1])
+        x = RISERS["B"] - BOOST_STRIPE
+        ports = {p.name: p.box for p in canvas.place(plate, x, 0)}
+        activ = _activ(library, plate).moved(x, 0)
+        strap, bar = ports["S"], ports["G"]
+        tie_left = tech.snap(RISERS["VSS"] - TIE / 2)
+        if tie_left + TIE + tech.PSD_C1 + tech.PSD_D > activ.left or activ.right > EDGE + WIDTH:
+            raise ValueError(f"{name}: MCB and its tie strip do not fit the column")
 
-        # B AND T BETWEEN THE PARTS
-        for lower, upper in zip(parts, parts[1:]):
-            for port in ("S", "G"):
-                canvas.box("Metal1", lower[port].left, lower[port].top, lower[port].right,
-                           upper[port].bottom)
-        strap, bar = parts[0]["S"], parts[0]["G"]
-        if not strap.right < RISERS["B"] < bar.left:
-            raise ValueError(f"{name}: the B riser misses MCB's outer stripe")
+        # SUBSTRATE TIE STRIP
+        canvas.place(ptap(library, TIE, activ.height()), tie_left, activ.bottom)
+        stack = via_stack(library, "Metal1", "Metal3")
+        end = PAD["Metal1"] // 2
+        pads = {"VSS": [_pad(canvas, stack, RISERS["VSS"], y)
+                        for y in (activ.bottom + end, activ.top - end)]}
 
         # MT AND MCH
         # The NWell on T adds junction capacitance that the extraction does not show, so MT, MCH
         # and the ntap sit at their minimum spaces and their three wells merge into one. The ntap
         # is as tall as MCH, to meet the Activ area rule inside MCH's well.
-        top = parts[-1]["Activ"].top
         mt, mch = pmos(library, SIZES["MT"][0]), pmos(library, SIZES["MCH"][0])
-        strip_y = top + tech.NW_D + tech.NW_C
+        strip_y = max(activ.top + tech.NW_D + tech.NW_C, bar.top + tech.GAT_B + tech.GAT_C)
         mt_x = RISERS["G"] - mt.port("G").box.center().x
         mch_x = mt_x + _activ(library, mt).right + tech.ACT_B
         devices = {"MT": {p.name: p.box for p in canvas.place(mt, mt_x, strip_y)},
@@ -256,13 +248,15 @@ def _boost(library):
 
         # T
         # A Metal1 link under MT and MCH joins their T stripes and the tie to the gate bar.
+        boxes = (devices["MT"]["S"], devices["MCH"]["D"], tie)
         link_top = min(devices["MT"]["D"].bottom, devices["MCH"]["S"].bottom) - tech.M1_B
         link_bottom = link_top - tech.M1_A
-        bar = parts[-1]["G"]
-        canvas.box("Metal1", devices["MT"]["S"].left, link_bottom, bar.right, link_top)
-        for box in (devices["MT"]["S"], devices["MCH"]["D"], tie):
+        left, right = min(box.left for box in boxes), max(box.right for box in boxes)
+        canvas.box("Metal1", left, link_bottom, right, link_top)
+        for box in boxes:
             canvas.box("Metal1", box.left, link_bottom, box.right, box.bottom)
-        canvas.box("Metal1", bar.left, bar.top, bar.right, link_bottom)
+        if link_bottom > bar.top:
+            canvas.box("Metal1", max(left, bar.left), bar.top, min(right, bar.right), link_bottom)
 
         # W, G, VC AND B TO THEIR RISERS
         drain, gate = devices["MT"]["D"], devices["MCH"]["G"]
@@ -282,12 +276,9 @@ def _boost(library):
         pads["VC"] = _pad(canvas, via_stack(library, "Metal2", "Metal3"), RISERS["VC"], y)
 
         pad = devices["MT"]["G"].center()
-        pads["G"] = _pad(canvas, via_stack(library, "Metal1", "Metal3"), pad.x, pad.y)
-        stripe = tech.CNT_C + tech.CNT_A // 2
-        pads["B"] = _pad(canvas, via_stack(library, "Metal1", "Metal3"), RISERS["B"],
-                         parts[0]["Activ"].bottom + stripe)
-        pads["B_TOP"] = _pad(canvas, via_stack(library, "Metal1", "Metal3"), RISERS["B_TOP"],
-                             top - stripe)
+        pads["G"] = _pad(canvas, stack, pad.x, pad.y)
+        pads["B"] = _pad(canvas, stack, RISERS["B"], strap.center().y)
+        pads["B_TOP"] = _pad(canvas, stack, RISERS["B_TOP"], bar.bottom - tech.M1_B - end)
 
         for net, boxes in pads.items():
             for box in boxes if isinstance(boxes, list) else [boxes]:
@@ -295,16 +286,6 @@ def _boost(library):
         return canvas.prim(Circuit(name, list(pads)))
 
     return library.once("chain_stage_boost", draw)
-
-
-def _tie_row(library, canvas, part, y):
-    """A substrate tie row from B's strap to T's gate bar, joined on Metal2 to a VSS pad."""
-    left, right = part["S"].right + tech.M1_B, part["G"].left - tech.M1_B
-    canvas.place(ptap(library, right - left, TIE), left, y)
-    x, centre = left + CAP + HALF, y + TIE // 2
-    canvas.cut("Via1", x, centre)
-    canvas.box("Metal2", RISERS["VSS"], centre - TRACK // 2, x + HALF + CAP, centre + TRACK // 2)
-    return _pad(canvas, via_stack(library, "Metal2", "Metal3"), RISERS["VSS"], centre)
 
 
 def _activ(library, prim):

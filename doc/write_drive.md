@@ -103,10 +103,13 @@ row 55), so the channel needs its own decoupling on VH.
 
 ## Layout and the extracted chain
 
-`prims.chain_stage` draws R as one column 9.035 um wide and 148.4 um tall (1,422 um2 by
+`prims.chain_stage` draws R as one column 9.035 um wide and 178.2 um tall (1,610 um2 by
 signoff's area of the test cell `test_chain_stage`), against the 560 um2 aimed at. MCB is
-drawn as 43 gates of 8.37 um by 1 um across the column between two substrate tie rows, about
-70 um of the height; MT and MCH sit in a well of 2.9 by 2.6 um on T. B's pull-up and the MDB
+drawn as 5 gates of 72 um by 1 um running up the column beside one substrate tie strip, about
+75 um of the height; MT and MCH sit in a well of 2.9 by 2.6 um on T. The drivers are drawn
+with few, tall fingers (MBP 5 of 12 um, MBN 3 of 10 um, MIP 2 of 8 um, MIN and MDUM one
+each), so the extracted stage holds 36 MOS instances for its 25 devices, and the eight-stage
+chain 342, down from 870 with the 43-gate MCB. B's pull-up and the MDB
 inverter have their wells on VH. The first layout of the column, with Q's capacitor in a well
 on T of 7.6 um by 56 um, was 133 um tall.
 
