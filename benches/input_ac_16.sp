@@ -10,9 +10,10 @@ input bandwidth: rsource, Sin and the 16-cell row with the last three cells trac
 * switch's small-signal conductance does not depend on whether its gate follows the input,
 * so the held capacitor changes the result only through its own 1 pF, in series with the
 * gate's few tens of fF.
-* Write gates: 1.60, 1.62 and 1.63 V at the slow, typical and fast corners, the write_high
-* figures of signoff/sca_chain.toml, each the lower of the two corners of a supply.
-.param whigh={vdd < 1.1 ? 1.60 : vdd > 1.3 ? 1.63 : 1.62}
+* Write gates: 1.677, 1.678 and 1.677 V at the slow, typical and fast corners, the write_high
+* figures of the lean chain in signoff/sca_chain.toml, each the lower of the two corners of a
+* supply.
+.param whigh={vdd < 1.1 ? 1.677 : vdd > 1.3 ? 1.677 : 1.678}
 .param level=0
 .param vin={vin_lo + level * (vin_hi - vin_lo) / 2}
 .options rshunt=1e12 klu

@@ -560,13 +560,14 @@ Findings
        gives 100 ns as the least time between passes, for the ring mode of later work.
      - Stated in ``doc/channel.md`` (Write chain).
    * - 57
-     - The pedestal spread of eight cells written by the extracted lean chain is 2.31 to
-       5.85 mV against 2 mV (1.04 to 1.86 mV with the first chain). The lean write lines rise
-       in 190 to 250 ps and stay up for 2.4 to 2.9 intervals, so later cells switch on and
-       kick INB by an input-dependent charge shortly before a cell samples. The last cell,
-       which no later cell kicks, still shows 0.80 to 3.96 mV, so the cause is not
-       established. With 50 Ω for Sin and INB in place of the bench's 150 Ω fast_hot still
-       gives 3.74 mV.
+     - The pedestal spread of eight cells written by the extracted lean chain is 1.05 to
+       3.31 mV against 2 mV, over it at fast_cold and fast_hot (1.04 to 1.86 mV with the
+       first chain). The lean write lines rise in 165 to 230 ps and stay up for 2.5 to 2.9
+       intervals, so later cells switch on and kick INB by an input-dependent charge shortly
+       before a cell samples. The last cell, which no later cell kicks, still shows 0.30 to
+       1.13 mV, so the cause is not established. An earlier drawing of the stage gave 2.31 to
+       5.85 mV, and with it 50 Ω for Sin and INB in place of the bench's 150 Ω still gave
+       3.74 mV at fast_hot.
      - high
      - Open. The cause is to be found on the pedestal testbench (each cell's pedestal
        against the input, with and without the later cells) before the window, the write

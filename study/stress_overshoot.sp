@@ -33,7 +33,7 @@ xc7 inb x7 vc rdb w7 r vss sca_cell
 .ic v(x4)={x_clear} v(x5)={x_clear} v(x6)={x_clear} v(x7)={x_clear}
 
 .control
-save v(xchain.xxs0_bn) v(xchain.xxs0_m2) v(vss)
+save v(xchain.xxs0_m1) v(xchain.xxs0_bn) v(xchain.xxs0_m2) v(vss)
 tran 5p 6n
 write stress.raw
 let vgs = v(xchain.xxs0_bn) - v(xchain.xxs0_m2)

@@ -106,10 +106,10 @@ def within_factor(predicted, simulated, factor=1.5):
     return 1 / factor <= predicted / simulated <= factor
 
 
-# Listed miss: with the lean stage the hand figure is 1.79 times the extracted interval at typ
-# and istarve_min (1.91 against 1.07 ns). The extracted chain switches faster than the mirrored
+# Listed miss: with the lean stage the hand figure is 1.86 times the extracted interval at typ
+# and istarve_min (2.17 against 1.17 ns). The extracted chain switches faster than the mirrored
 # starving current charging each node's capacitance allows; the cause is not examined yet.
-@pytest.mark.xfail(strict=True, reason="hand calculation 1.79 times the extracted interval")
+@pytest.mark.xfail(strict=True, reason="hand calculation 1.86 times the extracted interval")
 def test_chain_interval_matches_ngspice(extracted_chain):
     simulated, wires = extracted_chain
     assert within_factor(predicted_interval(wires), simulated)
@@ -120,9 +120,9 @@ def test_doubled_chain_interval_is_caught(extracted_chain):
     assert not within_factor(2 * predicted_interval(wires), simulated)
 
 
-# Listed miss: the hand figure runs 1.79 times the extracted interval, so its halved
+# Listed miss: the hand figure runs 1.86 times the extracted interval, so its halved
 # counter-case lands inside the factor of 1.5.
-@pytest.mark.xfail(strict=True, reason="hand calculation 1.79 times high; halved case falls inside 1.5")
+@pytest.mark.xfail(strict=True, reason="hand calculation 1.86 times high; halved case falls inside 1.5")
 def test_halved_chain_interval_is_caught(extracted_chain):
     simulated, wires = extracted_chain
     assert not within_factor(predicted_interval(wires) / 2, simulated)

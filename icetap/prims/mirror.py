@@ -1,7 +1,7 @@
 from icetap.prims.row import Row
 from icetap.prims.starved import STARVE_L, STARVE_N, STARVE_P
 
-MIRROR_RATIO = 24.0           # starving device current over ISTARVE
+MIRROR_RATIO = 20.0           # starving device current over ISTARVE
 DECAP_W = 8000                # each bias line carries about 1 pF of gate
 DECAP_L = 4000
 

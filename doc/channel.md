@@ -49,7 +49,7 @@ count, so that a channel can run its k - 1 dummy stages past the last cell.
 |---|---|
 | WSTART | its rising edge launches one write pulse |
 | WEND | the pulse leaving the last stage |
-| W0 to W7 | write lines, one per stage, high at VC + VH less about 15 mV |
+| W0 to W7 | write lines, one per stage, high at VC + VH less about 22 mV |
 | ISTARVE | starve bias, 2.5 to 20 uA sunk into the block; it is the NMOS mirror's gate line |
 | VC, VH | write reference and boost reference |
 | VDD, VSS | supply and ground |

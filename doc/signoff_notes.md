@@ -75,9 +75,9 @@ it, so core-minutes below are counted at the plan's 11 µs.
 | sca_cell | track (AC) | 5 corners | AC sweep, 6 devices | 5 | | under 0.1 | | |
 | sca_cell | hold | 5 corners at 85 °C | 20 µs at up to 100 ns, 6 devices | 489 (239 points) | 15 k | under 0.1 | | |
 | sca_cell | fault venv_setup_removed | 1 command | `make test` on one test file in a new environment | none | | | 0.5 min | 0.5 min |
-| sca_chain | chain | 5 corners + 10 samples at typ (dtnl_sigma, stretch) | 16 ns at istarve_max and 40 ns at istarve_min, both at 50 ps at most, 542 devices | 3,508 + 3,985 | 60.9 M | 11.2 | 1.5 min | 6.0 min |
-| sca_chain | chain_stress | 5 corners | 16 ns at istarve_max at 5 ps, every node kept | 8,333 (3,220 points) | 22.6 M | 4.1 | 0.8 min | 2.5 min |
-| sca_chain | fault mirror_ratio_halved | chain at 5 corners | as chain | 7,493 | 20.3 M | 3.7 | 0.7 min | 2.2 min |
+| sca_chain | chain | 5 corners + 10 samples at typ (dtnl_sigma, stretch) | 16 ns at istarve_max and 40 ns at istarve_min, both at 50 ps at most, 358 devices | 2,868 + 3,724 | 35.4 M | 6.5 | 0.9 min | 3.5 min |
+| sca_chain | chain_stress | 5 corners | 16 ns at istarve_max at 5 ps, every node kept | 7,845 (3,220 points) | 14.0 M | 2.6 | 0.5 min | 1.5 min |
+| sca_chain | fault mirror_ratio_halved | chain at 5 corners | as chain | 6,592 | 11.8 M | 2.2 | 0.4 min | 1.3 min |
 | sca_write | pedestal | 5 corners, 7 levels each | 7 passes of 10 to 15 ns at 20 ps, 542 devices | 7 x 2,478 (696 points a pass at typ) | 47.0 M | 8.6 | 1.7 min | 5.2 min |
 | sca_write | pedestal_sigma | 10 samples at typ, slow_cold and fast_hot, `levels = 1` | one pass | 2,479 | 40.3 M | 7.4 | 1.0 min | 3.7 min |
 | sca_write | fault write_switch_on_input_plate | pedestal at 5 corners | as pedestal | 17,346 | 47.0 M | 8.6 | 1.7 min | 5.2 min |
@@ -203,36 +203,35 @@ The 64-cell channel does not exist yet, so `signoff/sca64.toml` has not been run
 ## Write chain, signoff/sca_chain.toml
 
 The chain is the lean chain of `doc/write_drive.md`: eight stages of `prims.chain_stage` (25
-MOS devices each) at the cell pitch, 252 MOS devices with the head, mirror and WEND buffer.
-DRC and LVS are clean on `sca_chain8`, `test_chain_stage`, the starved inverter and mirror
-test cells and the memory cell used as the load, and the mirror fault is caught. The figures
-below are from `signoff run signoff/sca_chain.toml -j 6` on this machine (spec 190 s, the
-mirror fault 56 s), which ended SIGNOFF FAIL only on four pending rows whose figures now
-pass; they were removed and the run repeated.
+MOS devices each) at the cell pitch, 252 MOS devices with the head, mirror and WEND buffer,
+and 342 MOS instances in its extraction. DRC and LVS are clean on `sca_chain8`,
+`test_chain_stage`, the starved inverter and mirror test cells and the memory cell used as
+the load, and the mirror fault is caught. The figures below are from `signoff run
+signoff/sca_chain.toml -j 2` on two cores of this machine beside a CI job (spec 224 s, the
+mirror fault 63 s), which ended SIGNOFF OPEN.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| interval at istarve_max | at most 0.5 ns | 0.309 | 0.408 | 0.441 | 0.243 | 0.265 |
-| interval at istarve_min | at least 1.0 ns | 1.066 | 1.126 | 1.105 | 1.220 | 1.355 |
-| write-line high level, lowest line | at least 1.68 V | 1.671 | 1.672 | 1.670 | 1.671 | 1.671 |
-| write-line high level, highest line | at most 1.70 V | 1.675 | 1.674 | 1.673 | 1.675 | 1.675 |
-| write-line fall, 90 % to 10 % | at most 300 ps | 174 | 249 | 253 | 128 | 136 |
-| write-line rise, 10 % to 90 % | at most 300 ps | 216 | 223 | 250 | 193 | 190 |
-| window, intervals above half swing | at most 3 | 2.55 | 2.87 | 2.79 | 2.41 | 2.40 |
-| oxide, held longer than 100 ps | at most 1.32 V | 1.303 | 1.209 | 1.183 | 1.366 | 1.364 |
-| channel, held longer than 100 ps | at most 1.32 V | 1.288 | 1.264 | 1.183 | 1.366 | 1.364 |
-| junction, held longer than 100 ps | at most 2.64 V | 1.674 | 1.675 | 1.673 | 1.673 | 1.673 |
-| oxide, peak | at most 1.65 V | 1.325 | 1.296 | 1.296 | 1.436 | 1.418 |
-| channel, peak | at most 1.65 V | 1.323 | 1.298 | 1.203 | 1.436 | 1.418 |
+| interval at istarve_max | at most 0.5 ns | 0.307 | 0.401 | 0.429 | 0.250 | 0.268 |
+| interval at istarve_min | at least 1.0 ns | 1.168 | 1.275 | 1.197 | 1.324 | 1.449 |
+| write-line high level, lowest line | at least 1.68 V | 1.678 | 1.678 | 1.677 | 1.678 | 1.677 |
+| write-line high level, highest line | at most 1.70 V | 1.678 | 1.678 | 1.677 | 1.679 | 1.677 |
+| write-line fall, 90 % to 10 % | at most 300 ps | 148 | 210 | 216 | 108 | 116 |
+| write-line rise, 10 % to 90 % | at most 300 ps | 193 | 209 | 230 | 165 | 169 |
+| window, intervals above half swing | at most 3 | 2.63 | 2.92 | 2.85 | 2.50 | 2.49 |
+| oxide, held longer than 100 ps | at most 1.32 V | 1.302 | 1.209 | 1.183 | 1.368 | 1.365 |
+| channel, held longer than 100 ps | at most 1.32 V | 1.288 | 1.258 | 1.183 | 1.368 | 1.365 |
+| junction, held longer than 100 ps | at most 2.64 V | 1.678 | 1.679 | 1.678 | 1.678 | 1.677 |
+| oxide, peak | at most 1.65 V | 1.325 | 1.296 | 1.297 | 1.436 | 1.418 |
+| channel, peak | at most 1.65 V | 1.322 | 1.292 | 1.203 | 1.436 | 1.418 |
 
 A line's high level is now read midway between its half-swing crossings, and its peak, a bump
 of B through its driver's gate-drain capacitance as the fall begins, is printed apart. The
-high level misses 1.68 V by 8 to 10 mV. About 31 fF of the 43 fF that the extraction puts
-from each T to VSS scale with the boost capacitor's gate area at the extraction's poly area
-capacitance, which the device model holds already; the schematic gives 1.677 to 1.679 V. The
-held stress at the fast corners is the head's edge delay line (nodes a5 to a9), as in the
-first chain. DTNL over ten mismatch samples at typ is 3.17 to 5.29 % (stretch row, 3 %),
-against 3.4 to 11.1 % for the first chain.
+high level misses 1.68 V by 2 to 3 mV, and the schematic of the same drive gives 1.677 to
+1.679 V. The held stress at the fast corners is the head's edge delay line, as in the first
+chain. DTNL over ten mismatch samples at typ is 2.83 to 5.32 % (stretch row, 3 %), against 3.4
+to 11.1 % for the first chain. With the mirror ratio halved the interval at istarve_max is
+0.516 ns at slow_cold and 0.525 ns at slow_hot, so the fault is caught there by 16 to 25 ps.
 
 The stage sizes and the mirror ratio were chosen on the extracted chain with `signoff sim
 signoff/sca_chain.toml chain chain_stress --samples 0` at five corners. With the study's
@@ -240,10 +239,12 @@ starved inverters (switches 1.5 and 3 um, starving devices 6 and 12 um) and rati
 interval at istarve_max was 0.52 ns at slow_hot, and switches of 3 and 6 um brought it to
 0.42 ns but the window to 4.05 at slow_cold. A stronger TAP inverter (4 and 8 um, with a 12 um
 dummy gate on DOUT) and a faster latch in the head brought the window to 2.78, and starving
-devices of 8 and 16 um let the mirror reach a ratio of 24 (the mirror's diode must stay
-above 0.3 um), which centres the interval at 0.44 ns at slow_hot. A tap at stage 0 gave
-windows of 2.3 to 3.0, but the pulse died at istarve_min at every corner. With the mirror
-ratio halved the chain misses interval_fastest, as the fault requires.
+devices of 8 and 16 um let the mirror reach higher ratios (the mirror's diode must stay above
+0.3 um). A tap at stage 0 gave windows of 2.3 to 3.0, but the pulse died at istarve_min at
+every corner. Ratio 24 centred the interval at 0.44 ns at slow_hot on the stage drawn with
+many narrow fingers, and once the stage's capacitor and drivers were redrawn with fewer,
+wider gates (extracted instances per stage 102 to 36) the halved ratio of 12 left
+interval_fastest at 0.491 ns, so the fault escaped; ratio 20 gives the figures above.
 
 ### Testbench steps
 
@@ -283,9 +284,9 @@ alone.
 The stress rows judge an excursion over a class limit only once it lasts longer than 100 ps,
 and every peak against the kit's 1.65 V thin-oxide rating (`doc/channel.md`, Device stress).
 On the lean chain typ and the slow corners pass every stress row. At the fast corners the
-held figures are set by node a6 of the head's edge delay line, which sits above VDD for
-longer than 100 ps: x762 (nmos, gate xxh_a6, drain on VSS) gate to drain and x531 (nmos,
-source xxh_a6, drain on VSS) drain to source, at fast_cold and fast_hot, as extracted under
+held figures are set by node a8 of the head's edge delay line, which sits above VDD for
+longer than 100 ps: x79 (nmos, gate xxh_a8, drain on VSS) gate to drain and x247 (nmos,
+source xxh_a8, drain on VSS) drain to source, at fast_cold and fast_hot, as extracted under
 `xchain.`. Its inverters of 0.5 and 1 um drive row wiring, so
 their edges are slow and their outputs are pushed past the rails while their inputs move.
 Inverters of 2 and 4 um there gave 1.437 V at fast_cold on the NOR that ends the edge pulse
@@ -294,20 +295,21 @@ and 1.320 V at typ, so they stay. Every peak is under 1.65 V.
 Second route to the excursion time: `signoff sim signoff/sca_chain.toml overshoot --corner
 fast_cold --samples 0` (`study/stress_overshoot.sp`) times the gate-to-source voltage of
 stage 0's MD1 (gate BN, source M2 of the write-line pull-down) with ngspice's own `meas ...
-when` crossings of 1.32 V. It gives 57.66 ps and 88.75 ps for the two excursions on the lean
+when` crossings of 1.32 V. It gives 56.70 ps and 96.02 ps for the two excursions on the lean
 chain, and `tests/test_stress.py::test_excursion_time_matches_ngspice` compares them with the
 check's `device_excursions` on the same run (tolerance 2 %; the doubled and halved figures
 fail it). On the first chain the device was MGN of the write driver (74.60 and 70.96 ps).
 
 ## Write path, signoff/sca_write.toml
 
-With the lean chain writing the cells, `signoff run signoff/sca_write.toml -j 5` gave a
-pedestal spread of 4.88 (typ), 2.31 (slow_cold), 3.13 (slow_hot), 4.96 (fast_cold) and
-5.85 mV (fast_hot) against 2 mV, and pedestal_sigma 0.044 to 0.061 mV (met). The spread of
-the last cell, which no later cell kicks, is 0.80 to 3.96 mV, so the kicks of later cells
-are not the whole cause, which is not established yet. The row and the input-plate
-fault, which can catch nothing while the row fails, are in `signoff/pending` (design review
-row 57). The figures below are those of the first chain.
+With the lean chain writing the cells, `signoff run signoff/sca_write.toml -j 6` gave a
+pedestal spread of 1.30 (typ), 1.75 (slow_cold), 1.05 (slow_hot), 3.31 (fast_cold) and
+2.41 mV (fast_hot) against 2 mV, and pedestal_sigma 0.057 to 0.098 mV (met); it ended SIGNOFF
+OPEN (spec 98 s, fault 73 s). The spread of the last cell, which no later cell kicks, is
+0.30 to 1.13 mV, so the kicks of later cells are not the whole cause, which is not
+established yet. The row and the input-plate fault, which can catch nothing while the row
+fails, are in `signoff/pending` (design review row 57). An earlier drawing of the stage, with
+many narrow fingers and ratio 24, gave 2.31 to 5.85 mV. The figures below are those of the first chain.
 
 The configuration signs off the memory cell with its real write driver. Eight extracted
 memory cells share one input bus and are written by the extracted eight-stage chain, as the
@@ -550,7 +552,14 @@ The bandwidth into the 64-cell row, `signoff sim signoff/sca_input.toml input_ac
 (4 min 3 s wall, 79 to 194 s a run), was 1055, 794, 805, 1298 and 1247 MHz at typ,
 slow_cold, slow_hot, fast_cold and fast_hot. Half A's boost capacitor held 0.843 to 0.880 V at
 the end of its last 2 µs of conduction in the armed wait, against 0.856 to 0.894 V at the end
-of its first. A run of the armed testbench took 241 to 318 s, and one of the fast-input
+of its first.
+
+Those bandwidths held the write gates at the first driver's 1.60 to 1.63 V. With the lean
+chain's 1.677 to 1.678 V in `benches/input_ac_16.sp` and `benches/input_ac_64.sp`, `signoff
+sim signoff/sca_input.toml input_ac --samples 0` gives 1307, 1070, 1040, 1597 and 1502 MHz
+into the 16-cell row and, with `-D cells=64`, 1168, 976, 948, 1391 and 1318 MHz into the
+64-cell row (typ, slow_cold, slow_hot, fast_cold, fast_hot), the worst of the three input
+levels each. A run of the armed testbench took 241 to 318 s, and one of the fast-input
 testbench 60 to 85 s, with the machine so loaded; the budget lines above were measured before.
 
 Held stress with the fast input, worst over VH 0.95, 1.0 and 1.05 V (peaks in brackets):

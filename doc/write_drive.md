@@ -118,7 +118,8 @@ schematic's. With switches of 1.5 and 3 um the interval at istarve_max was 0.52 
 slow_hot, and with the first stage layout, whose MDB riser ran the column's length beside
 DOUT and VBP (16 fF from MDB to DOUT), the pulse died after stage 4 at istarve_min at four
 corners. The chain now uses switches of 3 and 6 um, starving devices of 8 and 16 um, a TAP
-inverter of 4 and 8 um with a 12 um dummy gate on DOUT, and a mirror ratio of 24. Its rows
-and figures are in `doc/signoff_notes.md` (Write chain). The write line reaches 1.670 to
-1.672 V there, about 8 mV under the schematic, most of which the extraction's count of poly
-area capacitance under MCB's gate accounts for.
+inverter of 4 and 8 um with a 12 um dummy gate on DOUT, and a mirror ratio of 20. Its rows
+and figures are in `doc/signoff_notes.md` (Write chain). The write line reaches 1.677 to
+1.678 V there, within 2 mV of the schematic. The extraction puts 32.6 fF from each T to VSS
+(43 fF with the 43-gate drawing, when the line reached 1.670 to 1.672 V); where on T it lies
+was not examined.
