@@ -78,9 +78,9 @@ it, so core-minutes below are counted at the plan's 11 µs.
 | sca_chain | chain | 5 corners + 10 samples at typ (dtnl_sigma, stretch) | 16 ns at istarve_max and 40 ns at istarve_min, both at 50 ps at most, 358 devices | 2,868 + 3,724 | 35.4 M | 6.5 | 0.9 min | 3.5 min |
 | sca_chain | chain_stress | 5 corners | 16 ns at istarve_max at 5 ps, every node kept | 7,845 (3,220 points) | 14.0 M | 2.6 | 0.5 min | 1.5 min |
 | sca_chain | fault mirror_ratio_halved | chain at 5 corners | as chain | 6,592 | 11.8 M | 2.2 | 0.4 min | 1.3 min |
-| sca_write | pedestal | 5 corners, 7 levels each | 7 passes of 10 to 15 ns at 20 ps, 542 devices | 7 x 2,478 (696 points a pass at typ) | 47.0 M | 8.6 | 1.7 min | 5.2 min |
-| sca_write | pedestal_sigma | 10 samples at typ, slow_cold and fast_hot, `levels = 1` | one pass | 2,479 | 40.3 M | 7.4 | 1.0 min | 3.7 min |
-| sca_write | fault write_switch_on_input_plate | pedestal at 5 corners | as pedestal | 17,346 | 47.0 M | 8.6 | 1.7 min | 5.2 min |
+| sca_write | pedestal | 5 corners, 7 levels each | 7 passes of 10 to 15 ns at 20 ps, 358 devices | 7 x 2,305 (680 points a pass at typ) | 28.9 M | 5.3 | 1.1 min | 3.2 min |
+| sca_write | pedestal_sigma | 10 samples at typ, slow_cold and fast_hot, `levels = 1` | one pass | 2,305 | 24.8 M | 4.5 | 0.6 min | 2.3 min |
+| sca_write | fault write_switch_on_input_plate | pedestal at 5 corners | as pedestal | 16,135 | 28.9 M | 5.3 | 1.1 min | 3.2 min |
 | sca_row | edges (AC) | 5 corners | two AC sweeps, 540 devices | 284 (13.3 s measured) | | 1.1 | 0.2 min | 0.7 min |
 | sca_row | faults edge_dummy_deleted, guard_ring_deleted | 2 commands | `make row` on a patched copy | none | | | 0.1 min | 0.1 min |
 | sca_read | read | 5 corners | 2 levels of 64.7 ns at 50 ps (clear, write pass, hold, 16 reads of 3 ns), 540 devices | 8,587 + 9,621 | 49.2 M | 9.0 | 1.8 min | 5.4 min |
@@ -91,9 +91,13 @@ it, so core-minutes below are counted at the plan's 11 µs.
 | sca_input | armed | 5 corners | 100 µs at 100 ns at most with 50 REFRESH changeovers, two switches and two cells, 188 devices | 11,609 (2,990 points) | 10.9 M | 2.0 (9.0 measured) | 1.8 min | 5.4 min |
 | sca_input | fast_input | 5 corners at VH 0.95, 1.0 and 1.05 V | op and AC at 1 MHz, then 14 ns at 10 ps with every node kept, 632 devices | 293 + 293 + 4,604 | 49.2 M | 9.0 | 1.2 min | 4.6 min |
 | sca16 | every row | none yet | the channel is not built | | | | | |
-| total | | | | | 628 M | 115 (122 measured) | | |
+| total | | | | | 534 M | 98 | | |
 
-Wall times are those of the line alone: the runs in waves of 8 or 2, each run at 11 µs per
+The sca_chain and sca_write lines were measured again with the lean chain (`python3 -m
+icetap.budget` on the typ run folders of the runs in sections Write chain and Write path): its
+extraction holds 342 MOS instances against 542 for the first chain, 358 with the eight
+memory cells. The tests line is still that of the first chain. Wall times are those of the
+line alone: the runs in waves of 8 or 2, each run at 11 µs per
 device and iteration. The armed testbench is the exception: a run took 108 s where its
 device-iterations give 24 s, because the two extracted switches bring about 1,200 resistors
 whose matrix solves, not the devices, take most of its time; its wall times are the measured
