@@ -520,8 +520,9 @@ Findings
        source-to-well junction of the bottom-plate pull-up, whose source is on VH and whose
        well is on VDD. Over 64 stages this can trigger latch-up.
      - high
-     - Open. The pull-up's well goes on VH (0.43 mA in the review's trial), and the datasheet
-       states VDD first; W still rose to 0.98 V with the well on VH.
+     - B's pull-up and the MDB inverter now have their wells on VH (0.43 mA in the review's
+       trial). Open: W still rose to 0.98 V with the well on VH, so the datasheet must state
+       VDD first, and no start-up testbench exists yet.
      - ``icetap:review:write_drive_power_up`` in ``signoff/pending``; a start-up testbench
        with the six ramp orders.
    * - 53
