@@ -72,16 +72,18 @@ at 0 by a cascoded NMOS pull-down whose cascode gate is at VDD. When A falls, TA
 pulls the gate G of the PMOS MT to B, so MT joins T to W; BN = NOT TAP opens the pull-down, and
 B rises from 0 to VH through a 60 um PMOS from VH and lifts T and W together. G follows B
 while TAP is high, so MT's oxide sees only about VC. When A rises, B falls through a 30 um
-NMOS and takes T and W back to about VC through the capacitor, and only then MDB = NOT B closes
-the pull-down (which needs BN high too) and lifts G through an NMOS from VDD. So no single
-device carries the boosted swing. The choice of this drive and its candidates are in
+NMOS and takes T and W back to about VC through the capacitor, and only then MDB, B inverted
+by an inverter that runs from VH, closes the pull-down (which needs BN high too) and lifts G
+through an NMOS from VDD. So no single device carries the boosted swing. B's pull-up and the
+MDB inverter have their wells on VH, so that VH coming up before VDD forward-biases no
+junction into VDD. The choice of this drive and its candidates are in
 `doc/write_drive.md`.
 
 **Head.** A rising WSTART makes a pulse seven inverter delays long that sets the run latch.
 The latch output, through an inverter and one starved inverter that shapes its edges like a
 stage's, is the pulse entering stage 0. A long, weak NMOS leaks the latch output to ground, so
 the latch comes up cleared and the chain idle. The TAP of stage 1 clears the latch, so each
-write line is high for three intervals or less at either end of the bias range. WSTART may
+write line is high for 2.5 to 2.9 intervals at istarve_max on the extracted chain. WSTART may
 fall again at any time after the edge. After a pass each stage's T is a few millivolts under
 VC and comes back within about 100 ns, so passes must be at least 100 ns apart (design review
 row 56).

@@ -121,10 +121,13 @@ hold testbench stepped at 1 ns (40,121 iterations, 20,055 points).
 ### Projected lines of the channel sign-offs
 
 The channel is not built, so its lines are projected from the measured cost per device and
-simulated nanosecond of each kind of phase above and from today's device counts: a column
-of the memory cell, its read-line driver and its chain stage holds 75 MOS devices in the
-schematic and about 85 in extraction (the chain stage's fingers count singly), and the
-channel adds its head, mirror, read end and Sin. That gives about 1,500 devices at 16 cells
+simulated nanosecond of each kind of phase above and from the device counts of the first
+chain stage: a column of the memory cell, its read-line driver and its chain stage held 75
+MOS devices in the schematic and about 85 in extraction (the chain stage's fingers count
+singly), and the channel adds its head, mirror, read end and Sin. The lean chain stage
+brings the column to 54 devices in the schematic, its own 25 extracting as 36 instances, so
+the projections below are high by about the ratio of the columns' extracted counts; they
+were not made again. That gives about 1,500 devices at 16 cells
 and 5,600 at 64. The rates are the iterations per simulated nanosecond of the typ runs
 above at 11 µs per device and iteration: 5.7 ms per device and ns at the 5 ps stress step,
 2.4 and 1.1 ms at 50 ps at the two ends of the chain, 2.2 ms for a pedestal pass at 20 ps,
