@@ -46,7 +46,7 @@ two gates before B, and with a capacitor this large T lifts W by itself, so it w
 | N | NMOS, gate on T, diffusions on B, 240 um x 1 um | 24 | 1.676 to 1.677 | 238 to 287 | 80 to 200 |
 | P | PMOS, gate on B, diffusions and well on T, 240 um x 1 um | 24 | 1.683 to 1.685 | 226 to 246 | 76 to 174 |
 | Q | P with a 6 um NMOS gate on DOUT, S's inverter 2/4 um, and the well on T | 25 | 1.663 to 1.666 | 235 to 246 | 75 to 174 |
-| R | Q with an NMOS capacitor as N, 360 um x 1 um | 25 | 1.679 to 1.680 | 236 to 293 | 83 to 212 |
+| R | Q with an NMOS capacitor as N, 360 um x 1 um, B's pull-up and the MDB inverter on VH | 25 | 1.677 to 1.679 | 244 to 284 | 100 to 194 |
 
 Figures are the range over the five corners at nominal VH. N and P ran side by side in the
 bench's first committed version, Q and R each as the bench's stage in later versions.
@@ -77,26 +77,30 @@ buffer and two. The window and the intervals are judged on the extracted chain.
 
 | corner | high (V) | peak (V) | rise (ps) | fall (ps) |
 |---|---|---|---|---|
-| typ | 1.6793 | 1.698 | 271 | 126 |
-| slow_cold | 1.6797 | 1.705 | 289 | 206 |
-| slow_hot | 1.6786 | 1.698 | 293 | 212 |
-| fast_cold | 1.6801 | 1.698 | 249 | 83 |
-| fast_hot | 1.6791 | 1.693 | 236 | 94 |
+| typ | 1.6784 | 1.697 | 254 | 134 |
+| slow_cold | 1.6786 | 1.704 | 272 | 190 |
+| slow_hot | 1.6773 | 1.696 | 284 | 194 |
+| fast_cold | 1.6794 | 1.697 | 244 | 100 |
+| fast_hot | 1.6778 | 1.690 | 245 | 108 |
 
-The level misses VC + VH less 20 mV by up to 1.4 mV. The peak is a bump of B through the
+The level misses VC + VH less 20 mV by up to 2.7 mV. The peak is a bump of B through the
 gate-drain capacitance of its 60 um driver as BN rises, which lifts T and W for a few tens of
-picoseconds before the NMOS takes B down. A 1.5 um MT with a 2 um PMOS in the MDB inverter
-lowered the level by up to 1.2 mV and slowed the rise to 303 ps, so the sizes stay.
+picoseconds before the NMOS takes B down. A first version of R, with B's pull-up well and the
+MDB inverter on VDD and a 2 um pull-down, gave 1.6786 to 1.6801 V; there MD2 held 1.3267 to
+1.3297 V gate to drain at the fast corners, its gate lifted past VDD by B's rise through the
+MDB inverter, which running that inverter from VH removed. A 1.5 um MT with a 2 um PMOS in
+the MDB inverter lowered the level by up to 1.2 mV and slowed the rise to 303 ps.
 
-At VH 0.95 and 1.05 V (`--at vh=0.95,1.05`) the level is 1.630 to 1.631 V and 1.728 to
-1.730 V, so it follows VH one for one, and the rise is 254 to 333 ps and 218 to 266 ps.
+At VH 0.95 and 1.05 V (`--at vh=0.95,1.05`) the level is 1.628 to 1.630 V and 1.726 to
+1.729 V, so it follows VH one for one, and the rise is 266 to 307 ps and 217 to 270 ps.
 
-Stress, held longer than 100 ps, is at most 1.108 V on oxide and 1.132 V on channel at the
-slow corners and typ, every VH. At the fast corners it is 1.3267 to 1.3297 V on oxide, on
-MD2 gate to drain, whose gate sits at VDD = 1.32 V while its drain is kicked a few millivolts
-under ground, and 1.3221 to 1.3227 V on channel, held by the fixture's two starved inverters,
-whose output nodes sit a few millivolts past the rail after an edge because a starved device
-restores them slowly. Peaks are at most 1.387 V, on the starved inverters' switches.
+Stress, held longer than 100 ps, is at most 1.211 V on oxide and 1.204 V on channel at typ
+and the slow corners at nominal VH, and at most 1.122 V on channel at slow_cold and VH
+1.05 V. At the fast corners it is 1.3221 to 1.3227 V on oxide and channel at every VH, held by
+the starved inverters, whose output nodes sit a few millivolts past the rail after an edge
+because a starved device restores them slowly: the fixture's two, and without them stage 0's
+first inverter at 1.3221 to 1.3227 V (the check run on the same folders with the fixture's
+devices left out). Peaks are at most 1.387 V, on the starved inverters' switches.
 
 Each rising line draws 0.155 to 0.176 pC from VH in peaks of 1.6 to 3.2 mA (design review
 row 55), so the channel needs its own decoupling on VH.
