@@ -566,14 +566,17 @@ Findings
        first chain). The lean write lines rise in 165 to 230 ps and stay up for 2.5 to 2.9
        intervals, so later cells switch on and kick INB by an input-dependent charge shortly
        before a cell samples. The last cell, which no later cell kicks, still shows 0.30 to
-       1.13 mV, so the cause is not established. An earlier drawing of the stage gave 2.31 to
+       1.13 mV. With the head's tap moved to stage 2 (a longer window, in a scratch copy, the
+       pedestal bench at five corners) the last cell shows 0.02 to 0.12 mV and the worst cell
+       0.60 to 2.67 mV, so part of the spread is a storage node that has not settled from its
+       input-dependent start within a window of 0.62 ns at the fast corners' 0.25 ns interval,
+       and part is the later cells' kicks. An earlier drawing of the stage gave 2.31 to
        5.85 mV, and with it 50 Ω for Sin and INB in place of the bench's 150 Ω still gave
        3.74 mV at fast_hot.
      - high
-     - Open. The cause is to be found on the pedestal testbench (each cell's pedestal
-       against the input, with and without the later cells) before the window, the write
-       line's edges or the clear level are changed, and the channel's bandwidth and
-       pedestal rows are then judged together.
+     - Open. The window at the fastest interval, the write line's rise and the later cells'
+       kicks are to be traded on the pedestal testbench with the channel's bandwidth row,
+       which a longer window lowers.
      - Row ``pedestal_spread`` of ``signoff/sca_write.toml`` (``sca_write:spec:pedestal_spread``
        in ``signoff/pending``).
 

@@ -313,8 +313,11 @@ With the lean chain writing the cells, `signoff run signoff/sca_write.toml -j 6`
 pedestal spread of 1.30 (typ), 1.75 (slow_cold), 1.05 (slow_hot), 3.31 (fast_cold) and
 2.41 mV (fast_hot) against 2 mV, and pedestal_sigma 0.057 to 0.098 mV (met); it ended SIGNOFF
 OPEN (spec 98 s, fault 73 s). The spread of the last cell, which no later cell kicks, is
-0.30 to 1.13 mV, so the kicks of later cells are not the whole cause, which is not
-established yet. The row and the input-plate fault, which can catch nothing while the row
+0.30 to 1.13 mV, so the kicks of later cells are not the whole cause. With the head's tap
+moved to stage 2 in a scratch copy (a longer window; `signoff sim signoff/sca_write.toml
+pedestal --samples 0`) the last cell's spread fell to 0.02 to 0.12 mV and the worst cell's
+to 0.60 to 2.67 mV: the storage nodes do not finish settling from their input-dependent
+start within a window of 0.62 ns at the fast corners' 0.25 ns interval. The row and the input-plate fault, which can catch nothing while the row
 fails, are in `signoff/pending` (design review row 57). An earlier drawing of the stage, with
 many narrow fingers and ratio 24, gave 2.31 to 5.85 mV. The figures below are those of the first chain.
 
