@@ -56,6 +56,24 @@ with the two-core job beside it; its sca_input spec took 342 s. Two-core CI is o
 60 minutes that `signoff/sca_input.toml` was to keep and over the 45-minute mark of the budget;
 `icetap:budget:ci_two_cores` keeps both open.
 
+With the lean chain (commit 1e13fbe), clean clones with an empty HOME ran at the same time on
+this machine, one on cores 0 and 1 and one on cores 2 to 7 (which was stopped after a few
+minutes and started again on a later commit, 30894ad, with documents only between them).
+A later clone of 89ba02a on cores 2 to 7 was green in 998 s.
+
+| check | 1e13fbe, cores 0 and 1 | 30894ad, cores 2 to 7 |
+|---|---|---|
+| tests | 266 s beside make | 214 s beside make |
+| sca_cell spec and fault | 13 s, 26 s | 3 s, 24 s |
+| sca_chain spec and mirror fault | 332 s, 66 s | 108 s, 31 s |
+| sca_write spec and input-plate fault | 315 s, 182 s | 95 s, 61 s |
+| sca_row16 spec and faults | 65 s, 8 s | 27 s, 7 s |
+| sca_read spec | 1291 s | 517 s |
+| sca_input spec | 511 s | 228 s |
+| whole job | 2854 s (47.6 min), green | 1141 s (19.0 min), green |
+
+The two-core job now ends within 60 minutes, and still over the 45-minute mark of the budget.
+
 ## Budget
 
 Almost all of a sign-off's time is spent evaluating MOS models, once per device and Newton
