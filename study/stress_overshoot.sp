@@ -1,9 +1,9 @@
 gate overshoot of one chain device timed by ngspice's own crossings
 * The run of benches/chain_stress.sp, stopped once stage 1 has written. The device is MD1 of
 * stage 0's write-line pull-down (gate BN, source M2), whose gate-to-source voltage passes
-* 1.32 V twice at fast_cold, when M2 is kicked below ground as the pull-down opens and closes. tests/test_stress.py compares the time
-* over 1.32 V that the meas lines give with the device stress check's figure for the same
-* device, read from stress.raw:
+* 1.32 V twice at fast_cold, when M2 dips below ground while BN sits at VDD.
+* tests/test_stress.py compares the time over 1.32 V that the meas lines give with the device
+* stress check's figure for the same device, read from stress.raw:
 *   signoff sim signoff/sca_chain.toml overshoot --corner fast_cold --samples 0
 
 .param x_low={vc - (vin_hi - vin_lo)}

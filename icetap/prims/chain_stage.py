@@ -79,8 +79,6 @@ EDGE = -tech.NW_E             # left edge of the column, the well of a row's fir
 # a tie (LU.b at 20 um).
 # Each gate is contacted at its top end only, so about 72 squares of poly lie in series with
 # each fifth of the capacitor; the C-only extraction does not show that resistance.
-# Note that the extraction counts poly area capacitance under MCB's gates as well, about 31 fF
-# from T to VSS that the device model already holds as gate capacitance.
 BOOST_GATE_W = SIZES["MCB"][0] // SIZES["MCB"][1]
 BOOST_STRIPE = END_DIFFUSION + BOOST_L + tech.CNT_F + tech.CNT_A // 2     # x of MCB's second stripe
 
@@ -98,6 +96,9 @@ def chain_stage(library):
         column = Column(library, name, REACH, RISERS, wide=["VDD", "VSS"])
 
         # STARVED INVERTERS AND THE TAP INVERTER
+        # The two inverters are starved_inv's devices drawn in the column's own rows, which the
+        # schematic keeps as two starved_inv instances; a placed starved_inv cell would cost
+        # about 20 um of height.
         row = column.row(["DIN", "A", "DOUT", "ISTARVE", "TAP", "VSS"])
         row.tie("VSS")
         row.nmos("sn1", "ISTARVE", "VSS", "VSS", STARVE_N, STARVE_L, name="XS1_MNS")
