@@ -4,7 +4,9 @@ write chain pulses per WSTART edge with WSTART held high
 * first two runs put at interval_lo, from interval = t0 + k / ISTARVE. Each write line
 * carries an extracted cell and 10 fF of line. A pulse is counted where a line falls back
 * through half of its nominal high level (VC + VH for the write lines, VDD for WEND), so a
-* line still high at the end of a run counts no pulse for it.
+* line still high at the end of a run counts no pulse for it. Each run lasts 2 ns plus 24
+* intervals of 0.3 ns + 3.5 ns uA / ISTARVE, a bound over the chain's interval at every
+* corner, so that WEND has fallen well before the run ends.
 
 .param ist={istarve_max}
 .param x_clear={vr + vin_lo - vb}
@@ -56,10 +58,6 @@ let intervals = vector(2)
 let biases = vector(2)
 let biases[0] = bias_max
 let biases[1] = bias_min
-let stops = vector(3)
-let stops[0] = 16e-9
-let stops[1] = 40e-9
-let stops[2] = 24e-9
 
 foreach run 0 1 2
   if $run = 2
@@ -85,13 +83,15 @@ foreach run 0 1 2
     alterparam ist={istarve_min}
     reset
   end
-  save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(wend)
-  let stop = stops[$run]
+  save v(wstart) v(xchain.xxh.run) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(wend)
+  let ist_now = @ist[dc]
+  let stop = 2e-9 + 24 * (0.3e-9 + 3.5e-15 / ist_now)
   tran 50p $&stop
 
   * PULSES
   let counts = vector(9)
   foreach k 0 1 2 3 4 5 6 7 8
+    unlet high
     if $k = 8
       let high = v(wend) gt wend_half
     else
@@ -111,17 +111,22 @@ foreach run 0 1 2
   * INTERVAL OF THE FIRST PASS
   let falls = vector(8)
   foreach k 0 1 2 3 4 5 6 7
+    unlet fall_mid
     meas tran fall_mid when v(w$k)=w_half fall=1
     let falls[$k] = fall_mid
   end
   let interval = mean(falls[1,7] - falls[0,6])
+  if $run = 0
+    meas tran set_delay trig v(wstart) val=wend_half rise=1 targ v(xchain.xxh.run) val=wend_half rise=1
+    let wstart_to_run_ps = set_delay * 1e12
+    echo "wstart_to_run_ps = $&wstart_to_run_ps"
+  end
   if $run < 2
     let intervals[$run] = interval
   else
     let interval_at_mid_bias_ns = interval * 1e9
     echo "interval_at_mid_bias_ns = $&interval_at_mid_bias_ns"
   end
-  let ist_now = @ist[dc]
   echo "pulses at ISTARVE $&ist_now: $&counts"
 end
 

@@ -13,8 +13,9 @@ are the design review of the read end of the capacitor row (plan step 4), and ro
 by the read testbench on the extracted row. Rows 39 to 42 are findings 26 to 29 of *Design
 review of the channel plan* (budgets), with the testbench economy that answers them. Rows 43
 to 49 are the design review of the input switch Sin and its refresh (plan step 5a). Rows 50
-to 56 are the design review of the lean write drive (plan step 5b), and row 57 was found by
-the pedestal testbench on the extracted lean chain.
+to 56 are the design review of the lean write drive (plan step 5b), row 57 was found by the
+pedestal testbench on the extracted lean chain, and row 58 by the chain testbench with WSTART
+held high.
 
 Where a test does not exist yet, the row names the step of the plan's order of work that adds
 it. Figures in rows 1 to 15 are the hand calculations and single-device runs behind the
@@ -272,8 +273,7 @@ Findings
        long WSTART stayed high. A WSTART of 0.3 ns gave windows of 0.22 ns and no boost, and
        one of 0.13 ns fired no line.
      - high
-     - The rising edge of WSTART makes a short pulse that sets a run latch, and the tap
-       clears it.
+     - The rising edge of WSTART sets a run latch, and the tap clears it.
      - ``benches/chain.sp`` drops WSTART 1 ns after its edge, before the window ends, at
        every corner.
    * - 27
@@ -300,10 +300,9 @@ Findings
      - An excursion over a class limit counts once it lasts longer than 100 ps, and no
        excursion of any length may pass 1.65 V on gate oxide or channel, the thin-oxide VGS
        rating of the *SG13G2 Process Specification* (sections 2.1 and 2.2). The class limits
-       stay. Under this rule typ and the slow corners pass. The fast corners still fail,
-       because the head's edge delay line holds 1.39 V for longer than 100 ps (edges of about
-       170 ps, pushed past the rail through the drivers' gate-drain capacitance), and 1.37 V
-       in the lean chain, whose head keeps that line. Every peak is under 1.65 V.
+       stay. Under this rule typ and the slow corners pass. The fast corners still fail by up
+       to 16 mV, because the output A of a stage's first starved inverter stays over
+       VDD = 1.32 V for longer than 100 ps (1.336 V). Every peak is under 1.65 V.
      - ``icetap/stress.py`` with ``tests/test_stress.py`` (101 and 99 ps at 1.33 V, 10 ps
        spikes to 1.66 and 1.64 V, unequal devices in both orders, two 60 ps excursions with a
        dip, an excursion open at the end of the run, broken raw files). Rows
@@ -561,16 +560,16 @@ Findings
        gives 100 ns as the least time between passes, for the ring mode of later work.
      - Stated in ``doc/channel.md`` (Write chain).
    * - 57
-     - The pedestal spread of eight cells written by the extracted lean chain is 1.05 to
-       3.31 mV against 2 mV, over it at fast_cold and fast_hot (1.04 to 1.86 mV with the
+     - The pedestal spread of eight cells written by the extracted lean chain is 0.92 to
+       2.76 mV against 2 mV, over it at fast_cold and fast_hot (1.04 to 1.86 mV with the
        first chain). The lean write lines rise in 165 to 230 ps and stay up for 2.5 to 2.9
        intervals, so later cells switch on and kick INB by an input-dependent charge shortly
-       before a cell samples. The last cell, which no later cell kicks, still shows 0.30 to
-       1.13 mV. With the head's tap moved to stage 2 (a longer window, in a scratch copy, the
-       pedestal bench at five corners) the last cell shows 0.02 to 0.12 mV and the worst cell
-       0.60 to 2.67 mV, so part of the spread is a storage node that has not settled from its
-       input-dependent start within a window of 0.62 ns at the fast corners' 0.25 ns interval,
-       and part is the later cells' kicks. An earlier drawing of the stage gave 2.31 to
+       before a cell samples. The last cell, which no later cell kicks, still shows 0.29 to
+       1.02 mV. With the earlier head's tap moved to stage 2 (a longer window, in a scratch
+       copy, the pedestal bench at five corners) the last cell showed 0.02 to 0.12 mV and the
+       worst cell 0.60 to 2.67 mV, so part of the spread is a storage node that has not
+       settled from its input-dependent start within a window of 0.62 ns at the fast corners'
+       0.25 ns interval, and part is the later cells' kicks. An earlier drawing of the stage gave 2.31 to
        5.85 mV, and with it 50 Ω for Sin and INB in place of the bench's 150 Ω still gave
        3.74 mV at fast_hot.
      - high
@@ -579,6 +578,12 @@ Findings
        which a longer window lowers.
      - Row ``pedestal_spread`` of ``signoff/sca_write.toml`` (``sca_write:spec:pedestal_spread``
        in ``signoff/pending``).
+   * - 58
+     - WSTART held high: one edge wrote every cell twice (typ, slow corners), since the edge
+       pulse outlasted TAP and set the run latch again.
+     - high
+     - arm, cleared by run, set while WSTART is low, gates the set.
+     - one_pass rows, fault head_set_by_wstart_alone.
 
 Rows 50 to 56 come from the design review of the lean write drive (plan step 5b), and row 57
 from the pedestal testbench run on the extracted lean chain. That review

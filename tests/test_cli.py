@@ -125,7 +125,7 @@ def test_row_build_prints_its_device_counts(tmp_path, capsys):
 
 def test_chain_build_prints_its_device_counts(tmp_path, capsys):
     assert run("build", "chain", "--out", tmp_path / "chain") == 0
-    assert "sca_chain8: 252 MOS devices, 25 in one cell column (XS0 chain_stage)" in capsys.readouterr().out
+    assert "sca_chain8: 240 MOS devices, 25 in one cell column (XS0 chain_stage)" in capsys.readouterr().out
 
 
 def test_column_of_a_missing_instance_fails():

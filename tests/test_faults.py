@@ -26,6 +26,7 @@ def test_fault_patch_applies_to_the_tree(tmp_path, config, patch):
 
 def test_every_listed_fault_is_found():
     assert ("sca_chain.toml", "tests/faults/mirror_ratio_halved.patch") in FAULTS
+    assert ("sca_chain.toml", "tests/faults/head_set_by_wstart_alone.patch") in FAULTS
     assert ("sca_cell.toml", "tests/faults/venv_setup_removed.patch") in FAULTS
     assert ("sca_write.toml", "tests/faults/write_switch_on_input_plate.patch") in FAULTS
     assert ("sca_row.toml", "tests/faults/edge_dummy_deleted.patch") in FAULTS

@@ -10,8 +10,11 @@ from icetap.prims.starved import starved_inv
 from icetap.prims.via import PAD, via_stack
 from icetap.tile import tile
 
-EDGE_DELAY = 9                # inverters behind the WSTART edge pulse, an odd count
 WINDOW_TAP = 1                # stage whose TAP ends the write pulse
+# TAP's pull-down of the run latch, nm. With the head's wiring it sets the window, 2.93
+# intervals at slow_cold under the window row's 3; 1.35 um gave 3.01, and a shorter window raises
+# the pedestal spread.
+CLEAR_N = 1600
 
 # STRAPS, nm: Metal5 across the foot of the stage row, bottom to top, with their widths
 STRAPS = [("VH", 800), ("VC", 800), ("VSS", 1000), ("ISTARVE", 300), ("VBP", 300), ("VDD", 1000)]
@@ -37,36 +40,36 @@ REACH = HALF + CAP            # a wire's end past the centre of its last via
 
 def head(library):
     """The rising edge of WSTART sets the run latch, whose output is the pulse launched into
-    the chain; the tap stage's TAP clears it. A pulse EDGE_DELAY inverter delays long, from
-    WSTART and its delayed inverse, sets the latch, so the window does not depend on how long
-    WSTART stays high. The latch output reaches stage 0 through go_b and one starved inverter,
-    which gives its edges a stage's shape."""
+    the chain; the tap stage's TAP clears it. The latch is set by WSTART and arm, and arm
+    falls as soon as run rises and comes back only while WSTART is low, so one edge sets the
+    latch once however long WSTART stays high. The set term is a gate of its own, so that
+    the latch's pull-up, and with it the window, is the same whether WSTART is high or low.
+    The latch output reaches stage 0 through go_b and one starved inverter, which gives its
+    edges a stage's shape."""
 
     def draw(name):
+        # r and set take quiet lanes: beside the others, the rises of run and armb held set
+        # over VDD for longer than 100 ps at the fast corners.
         row = Row(library, name, ["WSTART", "TAP", "POUT", "ISTARVE", "VBP", "VDD", "VSS"],
-                  wide=["VDD", "VSS"])
-        delay = [("WSTART", "r"), ("r", "a1")] + [(f"a{k}", f"a{k + 1}") for k in range(1, EDGE_DELAY)]
-        nors = [("r", f"a{EDGE_DELAY}", "e"), ("TAP", "runb", "run"), ("e", "run", "runb")]
+                  wide=["VDD", "VSS"], quiet=["set", "r"])
+        nors = [("run", "armb", "arm"), ("r", "arm", "armb"), ("r", "armb", "set"),
+                ("TAP", "runb", "run"), ("set", "run", "runb")]
         row.tie("VSS")
-        for a, y in delay:
-            row.nmos(y, a, "VSS", "VSS", 500)
+        row.nmos("r", "WSTART", "VSS", "VSS", 2000)
         for a, b, y in nors:
-            row.nmos(y, a, "VSS", "VSS", 1500)
+            row.nmos(y, a, "VSS", "VSS", CLEAR_N if a == "TAP" else 1500)
             row.nmos(y, b, "VSS", "VSS", 1500)
         row.nmos("go_b", "run", "VSS", "VSS", 2000)
-        row.nmos("e_load", "e", "VSS", "VSS", 500)
         # A weak leak to ground gives the run latch one state at power-up, so the chain starts
         # idle; the latch's own pull-up holds a set latch against it.
         row.nmos("run", "VDD", "VSS", "VSS", 300, 6000)
         row.tie("VSS")
         row.tie("VDD", "ntap")
-        for a, y in delay:
-            row.pmos(y, a, "VDD", "VDD", 1000)
+        row.pmos("r", "WSTART", "VDD", "VDD", 4000)
         for a, b, y in nors:
             row.pmos(f"{y}_m", a, "VDD", "VDD", 4000)
             row.pmos(y, b, f"{y}_m", "VDD", 4000)
         row.pmos("go_b", "run", "VDD", "VDD", 4000)
-        row.pmos("e_load", "e", "VDD", "VDD", 1000)
         row.tie("VDD", "ntap")
         bias = {"VBN": "ISTARVE", "VBP": "VBP", "VDD": "VDD", "VSS": "VSS"}
         row.cell(starved_inv(library), {"IN": "go_b", "OUT": "POUT", **bias}, name="XL")

@@ -65,7 +65,7 @@ corners) and is never edited or wrapped here. Its last line is the verdict, and 
 | configuration | what it signs off |
 |---|---|
 | `signoff/sca_cell.toml` | the memory cell with its tracking-bandwidth and droop rows, and the primitive test cells |
-| `signoff/sca_chain.toml` | the eight-stage write chain with its interval, write-line, device-stress and peak rows, the chain primitives and the mirror fault |
+| `signoff/sca_chain.toml` | the eight-stage write chain with its interval, one-pass-per-edge, write-line, device-stress and peak rows, the chain primitives, the mirror fault and the head fault |
 | `signoff/sca_write.toml` | eight memory cells written by the eight-stage chain: pedestal spread over the input range at five corners, pedestal mismatch, the input-plate fault |
 | `signoff/sca_row.toml` | the 16-cell capacitor row (`-D cells=64` for the long one): edge cells against the middle cell, the bare MIM row test cell, the dummy and ring faults |
 | `signoff/sca_read.toml` | the read-out of the extracted 16-cell row with its read end: offset and gain sigma at five corners and in 10 mismatch samples at typ, slow_cold and fast_hot, the read residual, device stress; and the read-driver test cell |

@@ -47,7 +47,7 @@ count, so that a channel can run its k - 1 dummy stages past the last cell.
 
 | port | function |
 |---|---|
-| WSTART | its rising edge launches one write pulse |
+| WSTART | its rising edge launches one write pulse, however long WSTART then stays high; it must stay high until the run latch has set (at most 0.61 ns on the extracted chain) and be low again before the next pass |
 | WEND | the pulse leaving the last stage |
 | W0 to W7 | write lines, one per stage, high at VC + VH less about 22 mV |
 | ISTARVE | starve bias, 2.5 to 20 uA sunk into the block; it is the NMOS mirror's gate line |
@@ -79,18 +79,36 @@ MDB inverter have their wells on VH, so that VH coming up before VDD forward-bia
 junction into VDD. The choice of this drive and its candidates are in
 `doc/write_drive.md`.
 
-**Head.** A rising WSTART makes a pulse seven inverter delays long that sets the run latch.
-The latch output, through an inverter and one starved inverter that shapes its edges like a
-stage's, is the pulse entering stage 0. A long, weak NMOS leaks the latch output to ground, so
-the latch comes up cleared and the chain idle. The TAP of stage 1 clears the latch, so each
-write line is high for 2.5 to 2.9 intervals at istarve_max on the extracted chain. WSTART may
-fall again at any time after the edge. After a pass each stage's T is a few millivolts under
-VC and comes back within about 100 ns, so passes must be at least 100 ns apart (design review
-row 56).
+**Head.** The run latch (run = NOR(TAP, runb)) holds the pulse that enters stage 0, through
+an inverter and one starved inverter that shapes its edges like a stage's. It is set while
+WSTART and arm are both high. arm is a second latch that falls as soon as run rises and is set
+again only while WSTART is low, so one rising edge sets the run latch once, however long
+WSTART stays high, and nothing in the setting is timed against the chain. The set term is a
+gate of its own, so the latch clears, and the window ends, alike whether WSTART is still high
+or has fallen. On the extracted chain one edge gave exactly one pulse on every write line and
+on WEND at every corner, at nine biases from 2.5 to 20 uA (`doc/signoff_notes.md`, Write
+chain). A long, weak NMOS leaks the latch output to ground, so the latch comes up cleared and
+the chain idle. The TAP of stage 1 clears the latch, so each write line is high for 2.5 to
+2.9 intervals at istarve_max on the extracted chain. WSTART must stay high until run has
+risen, which took at most 0.61 ns from its edge on the extracted chain (slow_hot); shorter
+WSTART pulses were not simulated. WSTART may fall at any time after that and must be low
+again before the next pass. After a pass each stage's T is a few millivolts under VC and comes
+back within about 100 ns, so passes must be at least 100 ns apart (design review row 56).
+
+| node | logic |
+|---|---|
+| r | NOT WSTART |
+| arm | NOR(run, armb) |
+| armb | NOR(r, arm) |
+| set | NOR(r, armb), that is WSTART AND arm |
+| runb | NOR(set, run) |
+| run | NOR(TAP of stage 1, runb) |
 
 Sizes and the mirror ratio are chosen on the extracted chain, where wiring is a large part of
 each chain node's load; the schematic runs the same chain faster, so the mirror ratio must be
-chosen again whenever the stage layout changes.
+chosen again whenever the stage layout changes. The window is set the same way by TAP's
+pull-down of the run latch (1.6 um) together with the head's wiring, so it must be chosen
+again whenever the head's layout changes.
 
 ## Capacitor row
 
@@ -130,9 +148,9 @@ opens with both terminals at VC, so its own pedestal (about 10 to 13 mV, the nod
 down) does not follow the input. What does follow the input is the kick of the cells written
 after a cell. They start at their cleared level VR + vin - VB and are pulled to VC while the
 cell's switch opens. With a 150 Ω stand-in for Sin and INB the spread over the input range
-is at most 1.86 mV (fast_cold, with the 2 µm read switch) against the specification's 2 mV, and the cell-to-cell
-standard deviation of the pedestal is under 0.07 mV. `doc/signoff_notes.md` holds the
-figures.
+is 0.92 to 2.76 mV over the five corners, over the specification's 2 mV at fast_cold and
+fast_hot (design review row 57), and the cell-to-cell standard deviation of the pedestal is
+under 0.09 mV. `doc/signoff_notes.md` holds the figures.
 
 ## Read end
 

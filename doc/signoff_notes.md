@@ -93,12 +93,14 @@ it, so core-minutes below are counted at the plan's 11 µs.
 | sca_cell | track (AC) | 5 corners | AC sweep, 6 devices | 5 | | under 0.1 | | |
 | sca_cell | hold | 5 corners at 85 °C | 20 µs at up to 100 ns, 6 devices | 489 (239 points) | 15 k | under 0.1 | | |
 | sca_cell | fault venv_setup_removed | 1 command | `make test` on one test file in a new environment | none | | | 0.5 min | 0.5 min |
-| sca_chain | chain | 5 corners + 10 samples at typ (dtnl_sigma, stretch) | 16 ns at istarve_max and 40 ns at istarve_min, both at 50 ps at most, 358 devices | 2,868 + 3,724 | 35.4 M | 6.5 | 0.9 min | 3.5 min |
-| sca_chain | chain_stress | 5 corners | 16 ns at istarve_max at 5 ps, every node kept | 7,845 (3,220 points) | 14.0 M | 2.6 | 0.5 min | 1.5 min |
-| sca_chain | fault mirror_ratio_halved | chain at 5 corners | as chain | 6,592 | 11.8 M | 2.2 | 0.4 min | 1.3 min |
-| sca_write | pedestal | 5 corners, 7 levels each | 7 passes of 10 to 15 ns at 20 ps, 358 devices | 7 x 2,305 (680 points a pass at typ) | 28.9 M | 5.3 | 1.1 min | 3.2 min |
-| sca_write | pedestal_sigma | 10 samples at typ, slow_cold and fast_hot, `levels = 1` | one pass | 2,305 | 24.8 M | 4.5 | 0.6 min | 2.3 min |
-| sca_write | fault write_switch_on_input_plate | pedestal at 5 corners | as pedestal | 16,135 | 28.9 M | 5.3 | 1.1 min | 3.2 min |
+| sca_chain | chain | 5 corners + 10 samples at typ (dtnl_sigma, stretch) | 16 ns at istarve_max and 40 ns at istarve_min, both at 50 ps at most, 346 devices | 2,869 + 3,779 | 34.5 M | 6.3 | 0.9 min | 3.4 min |
+| sca_chain | chain_once | 5 corners | 13.4 ns at istarve_max, 42.8 ns at istarve_min and 20.0 ns at the bias of interval_lo, all at 50 ps at most, 346 devices | 1,445 + 2,836 + 1,835 | 10.6 M | 1.9 | 0.4 min | 1.2 min |
+| sca_chain | chain_stress | 5 corners | 16 ns at istarve_max at 5 ps, every node kept | 7,772 (3,220 points) | 13.4 M | 2.5 | 0.5 min | 1.5 min |
+| sca_chain | fault mirror_ratio_halved | chain at 5 corners | as chain | 6,648 | 11.5 M | 2.1 | 0.4 min | 1.3 min |
+| sca_chain | fault head_set_by_wstart_alone | chain_once at 5 corners | as chain_once, with 6 to 9 pulses a line | 2,883 + 5,374 + 3,458 | 20.3 M | 3.7 | 0.8 min | 2.2 min |
+| sca_write | pedestal | 5 corners, 7 levels each | 7 passes of 10 to 15 ns at 20 ps, 346 devices | 7 x 2,316 (684 points a pass at typ) | 28.0 M | 5.1 | 1.1 min | 3.1 min |
+| sca_write | pedestal_sigma | 10 samples at typ, slow_cold and fast_hot, `levels = 1` | one pass | 2,316 | 24.0 M | 4.4 | 0.6 min | 2.2 min |
+| sca_write | fault write_switch_on_input_plate | pedestal at 5 corners | as pedestal | 16,210 | 28.0 M | 5.1 | 1.1 min | 3.1 min |
 | sca_row | edges (AC) | 5 corners | two AC sweeps, 540 devices | 284 (13.3 s measured) | | 1.1 | 0.2 min | 0.7 min |
 | sca_row | faults edge_dummy_deleted, guard_ring_deleted | 2 commands | `make row` on a patched copy | none | | | 0.1 min | 0.1 min |
 | sca_read | read | 5 corners | 2 levels of 64.7 ns at 50 ps (clear, write pass, hold, 16 reads of 3 ns), 540 devices | 8,587 + 9,621 | 49.2 M | 9.0 | 1.8 min | 5.4 min |
@@ -109,13 +111,14 @@ it, so core-minutes below are counted at the plan's 11 µs.
 | sca_input | armed | 5 corners | 100 µs at 100 ns at most with 50 REFRESH changeovers, two switches and two cells, 188 devices | 11,609 (2,990 points) | 10.9 M | 2.0 (9.0 measured) | 1.8 min | 5.4 min |
 | sca_input | fast_input | 5 corners at VH 0.95, 1.0 and 1.05 V | op and AC at 1 MHz, then 14 ns at 10 ps with every node kept, 632 devices | 293 + 293 + 4,604 | 49.2 M | 9.0 | 1.2 min | 4.6 min |
 | sca16 | every row | none yet | the channel is not built | | | | | |
-| total | | | | | 534 M | 98 | | |
+| total | | | | | 561 M | 103 | | |
 
-The sca_chain and sca_write lines were measured again with the lean chain (`python3 -m
-icetap.budget` on the typ run folders of the runs in sections Write chain and Write path): its
-extraction holds 342 MOS instances against 542 for the first chain, 358 with the eight
-memory cells. The tests line is still that of the first chain. Wall times are those of the
-line alone: the runs in waves of 8 or 2, each run at 11 µs per
+The sca_chain and sca_write lines were measured again with the head of one pass per edge
+(`python3 -m icetap.budget` on the typ run folders of the runs in sections Write chain and
+Write path, and for the head fault on the run folder of its patched copy): the chain's
+extraction holds 330 MOS instances against 542 for the first chain, 346 with the eight memory
+cells. The tests line is still that of the first chain. Wall times are those of the line
+alone: the runs in waves of 8 or 2, each run at 11 µs per
 device and iteration. The armed testbench is the exception: a run took 108 s where its
 device-iterations give 24 s, because the two extracted switches bring about 1,200 resistors
 whose matrix solves, not the devices, take most of its time; its wall times are the measured
@@ -228,35 +231,65 @@ The 64-cell channel does not exist yet, so `signoff/sca64.toml` has not been run
 ## Write chain, signoff/sca_chain.toml
 
 The chain is the lean chain of `doc/write_drive.md`: eight stages of `prims.chain_stage` (25
-MOS devices each) at the cell pitch, 252 MOS devices with the head, mirror and WEND buffer,
-and 342 MOS instances in its extraction. DRC and LVS are clean on `sca_chain8`,
+MOS devices each) at the cell pitch, 240 MOS devices with the head, mirror and WEND buffer,
+and 330 MOS instances in its extraction. DRC and LVS are clean on `sca_chain8`,
 `test_chain_stage`, the starved inverter and mirror test cells and the memory cell used as
-the load, and the mirror fault is caught. The figures below are from `signoff run
-signoff/sca_chain.toml -j 2` on two cores of this machine beside a CI job (spec 224 s, the
-mirror fault 63 s), which ended SIGNOFF OPEN.
+the load, and both faults are caught. The figures below are from `signoff run
+signoff/sca_chain.toml -j 4` on this machine beside a sign-off of the write path (spec 256 s,
+faults 126 s), which ended SIGNOFF OPEN.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | interval at istarve_max | at most 0.5 ns | 0.307 | 0.401 | 0.429 | 0.250 | 0.268 |
-| interval at istarve_min | at least 1.0 ns | 1.168 | 1.275 | 1.197 | 1.324 | 1.449 |
+| interval at istarve_min | at least 1.0 ns | 1.168 | 1.275 | 1.198 | 1.324 | 1.449 |
+| pulses per WSTART edge, most on any line | at most 1 | 1 | 1 | 1 | 1 | 1 |
+| pulses per WSTART edge, fewest on any line | at least 1 | 1 | 1 | 1 | 1 | 1 |
 | write-line high level, lowest line | at least 1.68 V | 1.678 | 1.678 | 1.677 | 1.678 | 1.677 |
 | write-line high level, highest line | at most 1.70 V | 1.678 | 1.678 | 1.677 | 1.679 | 1.677 |
 | write-line fall, 90 % to 10 % | at most 300 ps | 148 | 210 | 216 | 108 | 116 |
 | write-line rise, 10 % to 90 % | at most 300 ps | 193 | 209 | 230 | 165 | 169 |
-| window, intervals above half swing | at most 3 | 2.63 | 2.92 | 2.85 | 2.50 | 2.49 |
-| oxide, held longer than 100 ps | at most 1.32 V | 1.302 | 1.209 | 1.183 | 1.368 | 1.365 |
-| channel, held longer than 100 ps | at most 1.32 V | 1.288 | 1.258 | 1.183 | 1.368 | 1.365 |
+| window, intervals above half swing | at most 3 | 2.65 | 2.93 | 2.86 | 2.52 | 2.52 |
+| oxide, held longer than 100 ps | at most 1.32 V | 1.227 | 1.137 | 1.143 | 1.336 | 1.335 |
+| channel, held longer than 100 ps | at most 1.32 V | 1.217 | 1.136 | 1.118 | 1.327 | 1.325 |
 | junction, held longer than 100 ps | at most 2.64 V | 1.678 | 1.679 | 1.678 | 1.678 | 1.677 |
-| oxide, peak | at most 1.65 V | 1.325 | 1.296 | 1.297 | 1.436 | 1.418 |
-| channel, peak | at most 1.65 V | 1.322 | 1.292 | 1.203 | 1.436 | 1.418 |
+| oxide, peak | at most 1.65 V | 1.291 | 1.291 | 1.296 | 1.386 | 1.382 |
+| channel, peak | at most 1.65 V | 1.267 | 1.172 | 1.154 | 1.383 | 1.366 |
 
 A line's high level is now read midway between its half-swing crossings, and its peak, a bump
 of B through its driver's gate-drain capacitance as the fall begins, is printed apart. The
 high level misses 1.68 V by 2 to 3 mV, and the schematic of the same drive gives 1.677 to
-1.679 V. The held stress at the fast corners is the head's edge delay line, as in the first
-chain. DTNL over ten mismatch samples at typ is 2.83 to 5.32 % (stretch row, 3 %), against 3.4
-to 11.1 % for the first chain. With the mirror ratio halved the interval at istarve_max is
-0.516 ns at slow_cold and 0.525 ns at slow_hot, so the fault is caught there by 16 to 25 ps.
+1.679 V. The held stress at the fast corners is set by a stage's first starved inverter
+(section Device stress by duration). DTNL over ten mismatch samples at typ is 1.96 to 4.56 %
+(stretch row, 3 %). With the mirror ratio halved the interval at istarve_max is 0.516 ns at
+slow_cold and 0.525 ns at slow_hot, so the fault is caught there by 16 to 25 ps.
+
+`benches/chain_once.sp` holds WSTART high from its edge to the end of each run and counts the
+pulses of every write line and of WEND, at istarve_max, at istarve_min and at the bias that a
+fit of interval = t0 + k / ISTARVE through the first two runs puts at interval_lo. Every line
+and WEND pulsed exactly once in all fifteen runs.
+
+| corner | bias of interval_lo | interval there | WSTART to run |
+|---|---|---|---|
+| typ | 7.79 uA | 0.501 ns | 389 ps |
+| slow_cold | 11.19 uA | 0.492 ns | 607 ps |
+| slow_hot | 12.20 uA | 0.491 ns | 611 ps |
+| fast_cold | 7.59 uA | 0.490 ns | 258 ps |
+| fast_hot | 8.42 uA | 0.473 ns | 277 ps |
+
+The time from WSTART's edge to the run latch's output, both at half of VDD, is the least time
+WSTART must stay high. The same bench with its first run moved to 3, 4, 6, 9, 12, 15 and 18 uA
+(`signoff sim signoff/sca_chain.toml chain_once --samples 0 --at
+istarve_max=3e-6,4e-6,6e-6,9e-6,12e-6,15e-6,18e-6`, run outside CI) counted one pulse on every
+line in all 35 runs. With the run latch set by WSTART alone (the fault
+`head_set_by_wstart_alone`) the lines pulse 3 to 9 times. `tests/test_chain_once.py` runs the
+bench's counting on lines from sources: a second pulse on the first line, the last line or
+WEND, a line still high at the end, a line that never rises, a notch under half the level,
+and the fit's bias on lines whose spacing follows 0.1 ns + 3 ns uA / ISTARVE (7.5 uA and
+0.5 ns).
+
+TAP's pull-down of the run latch (1.6 um) sets the window together with the head's wiring.
+At 1.35 um the window was 3.01 intervals at slow_cold, over its row, and a shorter window
+raises the pedestal spread (section Write path).
 
 The stage sizes and the mirror ratio were chosen on the extracted chain with `signoff sim
 signoff/sca_chain.toml chain chain_stress --samples 0` at five corners. With the study's
@@ -309,13 +342,17 @@ alone.
 The stress rows judge an excursion over a class limit only once it lasts longer than 100 ps,
 and every peak against the kit's 1.65 V thin-oxide rating (`doc/channel.md`, Device stress).
 On the lean chain typ and the slow corners pass every stress row. At the fast corners the
-held figures are set by node a8 of the head's edge delay line, which sits above VDD for
-longer than 100 ps: x79 (nmos, gate xxh_a8, drain on VSS) gate to drain and x247 (nmos,
-source xxh_a8, drain on VSS) drain to source, at fast_cold and fast_hot, as extracted under
-`xchain.`. Its inverters of 0.5 and 1 um drive row wiring, so
-their edges are slow and their outputs are pushed past the rails while their inputs move.
-Inverters of 2 and 4 um there gave 1.437 V at fast_cold on the NOR that ends the edge pulse
-and 1.320 V at typ, so they stay. Every peak is under 1.65 V.
+output A of a stage's first starved inverter is pushed over VDD = 1.32 V while DIN rises and
+stays there for longer than 100 ps, until the starved pull-down takes it down (design review
+row 53). Devices as extracted under `xchain.`:
+
+| figure | fast_cold | fast_hot | device |
+|---|---|---|---|
+| oxide | 1.3361 V | 1.3345 V | x164 and x140, the NMOS of the TAP inverter in stages 1 and 6, gate A to source |
+| channel | 1.3270 V | 1.3253 V | x73 and x139, the NMOS of the first starved inverter in stages 6 and 7, drain A to source |
+
+No device of the head sets a held figure. Its nodes, the starved inverter's included, stay
+within 9 mV of the rails over any 100 ps at the fast corners. Every peak is under 1.65 V.
 
 Second route to the excursion time: `signoff sim signoff/sca_chain.toml overshoot --corner
 fast_cold --samples 0` (`study/stress_overshoot.sp`) times the gate-to-source voltage of
@@ -327,17 +364,25 @@ fail it). On the first chain the device was MGN of the write driver (74.60 and 7
 
 ## Write path, signoff/sca_write.toml
 
-With the lean chain writing the cells, `signoff run signoff/sca_write.toml -j 6` gave a
-pedestal spread of 1.30 (typ), 1.75 (slow_cold), 1.05 (slow_hot), 3.31 (fast_cold) and
-2.41 mV (fast_hot) against 2 mV, and pedestal_sigma 0.057 to 0.098 mV (met); it ended SIGNOFF
-OPEN (spec 98 s, fault 73 s). The spread of the last cell, which no later cell kicks, is
-0.30 to 1.13 mV, so the kicks of later cells are not the whole cause. With the head's tap
-moved to stage 2 in a scratch copy (a longer window; `signoff sim signoff/sca_write.toml
-pedestal --samples 0`) the last cell's spread fell to 0.02 to 0.12 mV and the worst cell's
-to 0.60 to 2.67 mV: the storage nodes do not finish settling from their input-dependent
-start within a window of 0.62 ns at the fast corners' 0.25 ns interval. The row and the input-plate fault, which can catch nothing while the row
-fails, are in `signoff/pending` (design review row 57). An earlier drawing of the stage, with
-many narrow fingers and ratio 24, gave 2.31 to 5.85 mV. The figures below are those of the first chain.
+With the lean chain writing the cells, `signoff run signoff/sca_write.toml -j 4` gave a
+pedestal spread of 1.46 (typ), 1.64 (slow_cold), 0.92 (slow_hot), 2.76 (fast_cold) and
+2.11 mV (fast_hot) against 2 mV, and pedestal_sigma 0.056 to 0.081 mV (met); it ended SIGNOFF
+OPEN (spec 236 s, fault 140 s, beside a sign-off of the chain). The spread of the last cell,
+which no later cell kicks, is 0.29 to 1.02 mV, so the kicks of later cells are not the whole
+cause. The spread follows the window and the timing of the later cells' edges closely. In
+scratch copies of the earlier head and of earlier drawings of this one, cell 3's write line
+started to rise 38 to 59 ps before cell 0's line fell through half its level at slow_cold. With
+WSTART falling outside the pass, before it for the earlier head and after it for an earlier
+drawing of this one, the first line stayed high for 1.169 and 1.162 ns and the first cell's
+spread was 1.75 and 2.07 mV. With TAP's pull-down of the run latch at
+1.35 um (window 3.01 at slow_cold, over its row) the spread was 0.80 to 2.10 mV. With the
+earlier head's tap moved to stage 2 in a scratch copy (a longer window; `signoff sim
+signoff/sca_write.toml pedestal --samples 0`) the last cell's spread fell to 0.02 to 0.12 mV
+and the worst cell's to 0.60 to 2.67 mV: the storage nodes do not finish settling from their
+input-dependent start within a window of 0.62 ns at the fast corners' 0.25 ns interval. The
+row and the input-plate fault, which can catch nothing while the row fails, are in
+`signoff/pending` (design review row 57). An earlier drawing of the stage, with many narrow
+fingers and ratio 24, gave 2.31 to 5.85 mV. The figures below are those of the first chain.
 
 The configuration signs off the memory cell with its real write driver. Eight extracted
 memory cells share one input bus and are written by the extracted eight-stage chain, as the
