@@ -17,7 +17,7 @@ layers, with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim` at 1.2 V. A calibrati
 | write chain `sca_chain8` | eight chain stages side by side at the cell pitch, with the head, mirror and WEND buffer under them, DRC and LVS clean, own rows in `signoff/sca_chain.toml` |
 | write path | eight memory cells written by the chain, pedestal rows and the input-plate fault in `signoff/sca_write.toml`, signed off |
 | capacitor row `sca_row16`, `sca_row64` | memory cells with a tied dummy MIM unit at each end and a VC bus in a closed ptap ring, with the read end: Cf, Trst, Sbus and a bootstrapped read-line driver (`prims.read_driver`) under each cell; DRC and LVS clean at 16 and 64 cells, edge rows and the dummy and ring faults in `signoff/sca_row.toml` |
-| read-out of the row | `benches/read.sp` on the extracted 16-cell row with the ideal amplifier: offset, gain, residual and device-stress rows in `signoff/sca_read.toml`, gain sigma with mismatch and the fast corners' held stress not met (see `signoff/pending`) |
+| read-out of the row | `benches/read.sp` on the extracted 16-cell row with the ideal amplifier: offset, gain, residual and device-stress rows in `signoff/sca_read.toml`, gain sigma with mismatch (and, with the drawn chain writing the cells, without it) and the fast corners' held stress not met (see `signoff/pending`) |
 | input switch `test_sin_switch` | bootstrapped Sin of two halves that take turns on a REFRESH clock, held off by PASS during a pass, drawn as a test cell, DRC and LVS clean; on-resistance, bandwidth into the extracted 16-cell row, armed-wait and fast-input stress rows in `signoff/sca_input.toml`, the fast corners' held stress not met (see `signoff/pending`) |
 | channel at 16 and 64 cells | not built |
 | calibration store | release 0.2 |

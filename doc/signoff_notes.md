@@ -515,12 +515,13 @@ missed and listed in `signoff/pending`.
 
 Limits: gain sigma 0.3 %, offset sigma 3 mV (the channel specification's), residual 100 µV
 (our own row). Over all 16 cells the last cells set most of the spread: they see fewer
-cells switched on after them (finding 25 of the plan's review), and their gains step by up to
-0.5 % (typ: 0.9577 for cell 15 against 0.9623 to 0.9629 for the others; at fast_hot cells 14
-and 15 both step up). With two dummy cells written
+cells switched on after them (finding 25 of the plan's review), and with the bench's write
+lines from sources their gains step by up to 0.5 % (typ: 0.9577 for cell 15 against 0.9623 to
+0.9629 for the others; at fast_hot cells 14 and 15 both step up). With two dummy cells written
 after the last one, which the columns "over cells 0 to 13" stand for, the nominal gain sigma
-is under 0.025 % at every corner. The row holds the offset and gain rows either way at the
-nominal corners.
+is under 0.025 % at every corner. With write lines from sources the row holds the offset and
+gain rows either way at the nominal corners. With the drawn chain writing the cells, the last
+cells' gain steps up further and the nominal gain row fails.
 
 | mismatch, 10 samples | gain sigma | over cells 0 to 13 | offset sigma | read residual |
 |---|---|---|---|---|
