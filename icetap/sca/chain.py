@@ -12,8 +12,8 @@ from icetap.tile import tile
 
 WINDOW_TAP = 1                # stage whose TAP ends the write pulse
 # TAP's pull-down of the run latch, nm. With the head's wiring it sets the window, 2.93
-# intervals at slow_cold under the window row's 3; 1.35 um gave 3.01, and a shorter window raises
-# the pedestal spread.
+# intervals at slow_cold under the window row's 3; 1.35 um gave 3.01, and a shorter window
+# raises the pedestal spread.
 CLEAR_N = 1600
 
 # STRAPS, nm: Metal5 across the foot of the stage row, bottom to top, with their widths
