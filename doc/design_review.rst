@@ -569,9 +569,9 @@ Findings
        copy, the pedestal bench at five corners) the last cell showed 0.02 to 0.12 mV and the
        worst cell 0.60 to 2.67 mV, so part of the spread is a storage node that has not
        settled from its input-dependent start within a window of 0.62 ns at the fast corners'
-       0.25 ns interval, and part is the later cells' kicks. An earlier drawing of the stage gave 2.31 to
-       5.85 mV, and with it 50 Ω for Sin and INB in place of the bench's 150 Ω still gave
-       3.74 mV at fast_hot.
+       0.25 ns interval, and part is the later cells' kicks. An earlier drawing of the stage
+       gave 2.31 to 5.85 mV, and with it 50 Ω for Sin and INB in place of the bench's 150 Ω
+       still gave 3.74 mV at fast_hot.
      - high
      - Open. The window at the fastest interval, the write line's rise and the later cells'
        kicks are to be traded on the pedestal testbench with the channel's bandwidth row,

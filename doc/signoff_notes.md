@@ -97,7 +97,7 @@ it, so core-minutes below are counted at the plan's 11 µs.
 | sca_chain | chain_once | 5 corners | 13.4 ns at istarve_max, 42.8 ns at istarve_min and 20.0 ns at the bias of interval_lo, all at 50 ps at most, 346 devices | 1,445 + 2,836 + 1,835 | 10.6 M | 1.9 | 0.4 min | 1.2 min |
 | sca_chain | chain_stress | 5 corners | 16 ns at istarve_max at 5 ps, every node kept | 7,772 (3,220 points) | 13.4 M | 2.5 | 0.5 min | 1.5 min |
 | sca_chain | fault mirror_ratio_halved | chain at 5 corners | as chain | 6,648 | 11.5 M | 2.1 | 0.4 min | 1.3 min |
-| sca_chain | fault head_set_by_wstart_alone | chain_once at 5 corners | as chain_once, with 6 to 9 pulses a line | 2,883 + 5,374 + 3,458 | 20.3 M | 3.7 | 0.8 min | 2.2 min |
+| sca_chain | fault head_set_by_wstart_alone | chain_once at 5 corners | as chain_once, with 3 to 9 pulses a line | 2,883 + 5,374 + 3,458 | 20.3 M | 3.7 | 0.8 min | 2.2 min |
 | sca_write | pedestal | 5 corners, 7 levels each | 7 passes of 10 to 15 ns at 20 ps, 346 devices | 7 x 2,316 (684 points a pass at typ) | 28.0 M | 5.1 | 1.1 min | 3.1 min |
 | sca_write | pedestal_sigma | 10 samples at typ, slow_cold and fast_hot, `levels = 1` | one pass | 2,316 | 24.0 M | 4.4 | 0.6 min | 2.2 min |
 | sca_write | fault write_switch_on_input_plate | pedestal at 5 corners | as pedestal | 16,210 | 28.0 M | 5.1 | 1.1 min | 3.1 min |
