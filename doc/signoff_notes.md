@@ -74,6 +74,28 @@ A later clone of 89ba02a on cores 2 to 7 was green in 998 s.
 
 The two-core job now ends within 60 minutes, and still over the 45-minute mark of the budget.
 
+With the head of one pass per edge, its testbench and its fault, clean clones with an empty
+HOME ran first side by side (commit 27438e3, one on cores 0 and 1 and one on cores 2 to 7)
+and then on cores 0 and 1 alone (commit 7b0585d, which changes documents and comments only
+after 27438e3):
+
+| check | 27438e3, cores 0 and 1 | 27438e3, cores 2 to 7 | 7b0585d, cores 0 and 1 alone |
+|---|---|---|---|
+| tests | 454 s beside make | 346 s beside make | 338 s beside make |
+| sca_cell spec and fault | 17 s, 48 s | 4 s, 37 s | 12 s, 34 s |
+| sca_chain spec and both faults | 572 s, 271 s | 218 s, 102 s | 408 s, 164 s |
+| sca_write spec and input-plate fault | 449 s, 234 s | 145 s, 92 s | 269 s, 155 s |
+| sca_row16 spec and faults | 86 s, 7 s | 42 s, 9 s | 64 s, 7 s |
+| sca_read spec | 1485 s | 754 s | 1616 s |
+| sca_input spec | 814 s | 298 s | 672 s |
+| whole job | 4041 s (67.4 min), green | 1761 s (29.4 min), green | 3448 s (57.5 min), green |
+
+The two-core job alone ends within 60 minutes, by 2.5 minutes, and over the 45-minute mark.
+Beside the six-core job it took 67.4 minutes. The read and input configurations, which this
+change does not touch, ran 25 % and 31 % longer alone than in the two-core job of 1e13fbe, so
+the machine ran slower than on that day; the chain's new testbench and fault add 31 M
+device-iterations, about 3 minutes on two cores.
+
 ## Budget
 
 Almost all of a sign-off's time is spent evaluating MOS models, once per device and Newton
