@@ -329,7 +329,8 @@ interval_fastest at 0.491 ns, so the fault escaped; ratio 20 gives the figures a
 ### Testbench steps
 
 These steps were chosen and compared on the first chain, whose stage held 46 devices. The
-chain has two testbenches. `benches/chain_stress.sp` runs the pass at istarve_max once a
+chain had two testbenches then; `benches/chain_once.sp`, which only counts pulses and fits a
+bias, steps at 50 ps at most at the default tolerances. `benches/chain_stress.sp` runs the pass at istarve_max once a
 corner at a 5 ps step with every node kept, for the device stress check and for the write
 lines' high level, rise, fall and window. `benches/chain.sp` runs both bias ends at a step of
 50 ps at most and keeps the eight write lines alone, for the intervals and DTNL, and is the
