@@ -309,10 +309,6 @@ WEND, a line still high at the end, a line that never rises, a notch under half 
 and the fit's bias on lines whose spacing follows 0.1 ns + 3 ns uA / ISTARVE (7.5 uA and
 0.5 ns).
 
-TAP's pull-down of the run latch (1.6 um) sets the window together with the head's wiring.
-At 1.35 um the window was 3.01 intervals at slow_cold, over its row, and a shorter window
-raises the pedestal spread (section Write path).
-
 The stage sizes and the mirror ratio were chosen on the extracted chain with `signoff sim
 signoff/sca_chain.toml chain chain_stress --samples 0` at five corners. With the study's
 starved inverters (switches 1.5 and 3 um, starving devices 6 and 12 um) and ratio 14 the
@@ -330,9 +326,9 @@ interval_fastest at 0.491 ns, so the fault escaped; ratio 20 gives the figures a
 
 These steps were chosen and compared on the first chain, whose stage held 46 devices. The
 chain had two testbenches then; `benches/chain_once.sp`, which only counts pulses and fits a
-bias, steps at 50 ps at most at the default tolerances. `benches/chain_stress.sp` runs the pass at istarve_max once a
-corner at a 5 ps step with every node kept, for the device stress check and for the write
-lines' high level, rise, fall and window. `benches/chain.sp` runs both bias ends at a step of
+bias, steps at 50 ps at most at the default tolerances. `benches/chain_stress.sp` runs the
+pass at istarve_max once a corner at a 5 ps step with every node kept, for the device stress
+check and for the write lines' high level, rise, fall and window. `benches/chain.sp` runs both bias ends at a step of
 50 ps at most and keeps the eight write lines alone, for the intervals and DTNL, and is the
 bench of the ten mismatch samples and of the mirror fault. Its crossings are read from
 ngspice's own time points, and it runs at trtol=1, with reltol=3e-4 at istarve_max. At the
@@ -392,14 +388,9 @@ pedestal spread of 1.46 (typ), 1.64 (slow_cold), 0.92 (slow_hot), 2.76 (fast_col
 2.11 mV (fast_hot) against 2 mV, and pedestal_sigma 0.056 to 0.081 mV (met); it ended SIGNOFF
 OPEN (spec 236 s, fault 140 s, beside a sign-off of the chain). The spread of the last cell,
 which no later cell kicks, is 0.29 to 1.02 mV, so the kicks of later cells are not the whole
-cause. The spread follows the window and the timing of the later cells' edges closely. In
-scratch copies of the earlier head and of earlier drawings of this one, cell 3's write line
-started to rise 38 to 59 ps before cell 0's line fell through half its level at slow_cold. With
-WSTART falling outside the pass, before it for the earlier head and after it for an earlier
-drawing of this one, the first line stayed high for 1.169 and 1.162 ns and the first cell's
-spread was 1.75 and 2.07 mV. With TAP's pull-down of the run latch at
-1.35 um (window 3.01 at slow_cold, over its row) the spread was 0.80 to 2.10 mV. With the
-earlier head's tap moved to stage 2 in a scratch copy (a longer window; `signoff sim
+cause. The spread follows the window closely: with TAP's pull-down of the run latch at
+1.35 um (window 3.01 at slow_cold, over its row, in a scratch copy) it was 0.80 to 2.10 mV.
+With the earlier head's tap moved to stage 2 in a scratch copy (a longer window; `signoff sim
 signoff/sca_write.toml pedestal --samples 0`) the last cell's spread fell to 0.02 to 0.12 mV
 and the worst cell's to 0.60 to 2.67 mV: the storage nodes do not finish settling from their
 input-dependent start within a window of 0.62 ns at the fast corners' 0.25 ns interval. The
